@@ -1,0 +1,74 @@
+# shale-slice: cells, views and checks
+
+MAGIC    ?= magic
+OPENROAD ?= openroad
+SIGNOFF  ?= signoff
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BATCH    := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := sh_tap sh_clkdrv
+LEFS  := $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/shale_site.lef
+GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+.PHONY: all views mag test check-tracks tests pdn signoff pending clean
+.DELETE_ON_ERROR:
+
+all: $(LEFS) $(GDSS)
+
+# views built from the committed .mag files
+define cell_views
+build/lef/$(1).lef: cells/$(1)/$(1).mag tech/lef.tcl
+	@mkdir -p build/lef
+	cd build/lef && $$(BATCH) ../../tech/lef.tcl ../../$$< $(1).lef > $(1).log 2>&1
+	@test -s $$@ || { echo "no LEF written for $(1), see build/lef/$(1).log"; exit 1; }
+
+build/gds/$(1).gds: cells/$(1)/$(1).mag tech/gds.tcl
+	@mkdir -p build/gds
+	cd build/gds && $$(BATCH) ../../tech/gds.tcl ../../$$< $(1).gds > $(1).log 2>&1
+	@test -s $$@ || { echo "no GDS written for $(1), see build/gds/$(1).log"; exit 1; }
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_views,$(c))))
+
+build/lef/shale_site.lef: tech/site_lef.tcl tech/rules.tcl
+	@mkdir -p build/lef
+	tclsh tech/site_lef.tcl $@
+
+# copy the built LEF over the committed one after a layout change
+views: $(LEFS)
+	cp $(LEFS) lef/
+
+# redraw each .mag from its table; the result is the committed source
+mag:
+	@mkdir -p build/mag
+	@for c in $(CELLS); do \
+	  (cd build/mag && $(BATCH) ../../tech/mag.tcl ../../cells/$$c/$$c.tcl ../../cells/$$c/$$c.mag > $$c.log 2>&1) || exit 1; \
+	  grep -q "^drc: " build/mag/$$c.log || { echo "$$c: no drc result, see build/mag/$$c.log"; exit 1; }; \
+	  grep "^drc: \|^  " build/mag/$$c.log; \
+	done
+
+check-tracks:
+	tclsh tech/tracks.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+
+tests:
+	tclsh tests/all.tcl
+
+pdn: $(LEFS)
+	tests/pdn/run.sh
+
+signoff: all
+	$(SIGNOFF) run signoff/shale.toml
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: all
+	@status=0; \
+	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory check-tracks || status=1; \
+	$(MAKE) --no-print-directory pdn || status=1; \
+	$(SIGNOFF) run signoff/shale.toml || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build
