@@ -364,6 +364,7 @@ proc ::draw::cmd_pin {name first last args} {
     if {[dict get $opt dir] ni {input output}} {
         fail "-dir must be input or output"
     }
+    net $name
     if {[dict exists $model pins $name]} {
         fail "pin $name is declared twice"
     }
@@ -510,7 +511,7 @@ proc ::draw::shapes {} {
                 set served 1
             }
             if {!$served} {
-                error "[dict get $item line]: no gate of net [dict get $item net] in column $c"
+                error "$::draw::file:[dict get $item line]: no gate of net [dict get $item net] in column $c"
             }
         }
     }
@@ -547,7 +548,7 @@ proc ::draw::shapes {} {
     foreach tap [dict get $model taps] {
         lassign $tap row k net
         set xx [node_x $k]
-        lassign [row_span $row [expr {$row eq "n0" ? [R device.wmin] : [R device.wmin]}]] bottom top
+        lassign [row_span $row [R device.wmin]] bottom top
         set yy [expr {$row eq "n0" ? [R ncon] : [R pcon]}]
         set diff [expr {$row eq "n0" ? "psubdiff" : "nsubdiff"}]
         set cont [expr {$row eq "n0" ? "psubdiffcont" : "nsubdiffcont"}]

@@ -1,8 +1,4 @@
-# shale slice template: every number a cell is drawn on, in um, with its reason
-#
-# Sourced by tech/draw.tcl (in Magic), tech/tracks.tcl (tclsh) and the site LEF
-# writer. Rule names in parentheses are those of the kit's Magic deck
-# ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech).
+# Slice template numbers in um, each with its reason (rule names as in the kit's Magic deck)
 
 namespace eval ::shale {
     variable rule [dict create]
@@ -58,6 +54,7 @@ define rail.strip     0.17 "li1 strip under each rail, centred on the cell edge.
 define signal.tracks  {2 3 4 5 6} "met2 tracks open to signals"
 define data.d         3 "D on met2 track 3 in every flip-flop"
 define data.q         5 "Q on met2 track 5 in every flip-flop"
+define data.via2.keepout 0.65 "the router's via2 on D or Q has 0.28 x 0.37 of met2, which leaves 0.13 to a wire on the next track (met2.2), so the tracks beside D and Q carry no met2 within 0.65 of the pin's via2 site, and the site lies on a gate column"
 
 # rail stitches: li1 strip, mcon, met1 pad, via1, met2 rail
 define stitch.padx    0.32 "via1 pad is 0.26 (width v1/m1 260) plus 0.03 on two opposite sides (via.5a). Laid along the edge so that it reaches only 0.13 into the next row"

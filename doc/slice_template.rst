@@ -1,0 +1,171 @@
+Slice template
+==============
+
+Every shale cell is drawn on one template: a strip one bit pitch high, with
+data running along it on met2 and control running across it on met1. A bit
+slice of reg8 is a row of such cells, and slices are stacked with every other
+one flipped (MX), so that neighbours share a rail and the n-well. The numbers
+live in ``tech/rules.tcl``, each with its reason; this page explains them.
+
+Site and tracks
+---------------
+
+The site ``shale`` is 0.46 um wide and 2.72 um high. The width is one
+contacted gate (0.15 gate, 0.055 to each licon, a 0.17 licon) rounded up to
+the kit's met2 routing pitch, and the height is eight 0.34 um tracks, the
+kit's met1 pitch. Both are whole multiples of the router's pitches, so a cell
+placed on any site has its pins on the router's grid.
+
+Columns and tracks are counted from the cell's lower left corner.
+
+=====================  ======================  ===================================
+grid                   position                use
+=====================  ======================  ===================================
+gate column ``c``      x = 0.23 + 0.46 c       one gate, under the kit's met2 tracks
+diffusion column ``k`` x = 0.46 k              one contacted source or drain
+half column ``m``      x = 0.23 m              li1 and met1 vertical tracks
+track ``j``            y = 0.34 j, j = 0..8    li1, met1 and met2 horizontal tracks
+=====================  ======================  ===================================
+
+Odd half columns are gate columns and even ones are diffusion columns. A
+0.17 um li1 wire or a 0.14 um met1 wire on one half column leaves less than
+the spacing rule to a wire on the next, so at any height only one of two
+neighbouring half columns may carry metal. The table names a track by layer,
+direction and index: ``li1v.6`` is li1 at x = 1.38, ``m2h.4`` is met2 at
+y = 1.36. The first and last gate column of a cell hold no gate, so that
+diffusion keeps 0.315 um from the side edges.
+
+Rails
+-----
+
+VGND runs on met2 along track 0 and VPWR along track 8, 0.28 um wide and
+centred on the cell edge. Met1 is left free for the vertical control lines,
+and 0.28 um is the least met2 that takes a via2, so pdngen's follow-pins and
+the reg8 supply stripes land on it (R2). Tracks 1 and 7 stay empty of met2,
+because a 0.14 um wire there would sit 0.13 um from the rail. Signals use
+tracks 2 to 6, and every flip-flop has D on track 3 and Q on track 5.
+
+Under each rail runs a 0.17 um li1 strip, and supply diffusions reach it on
+li1. A stitch joins strip and rail on a half column that carries no control
+line: an mcon, a met1 pad 0.32 um along the edge by 0.26 um across it, and a
+via1. Half of the pad lies in the next row, 0.13 um past the edge, so every
+met1 pin stops 0.27 um short of the top and bottom edge. Two cells stacked in
+any placement then keep 0.14 um of met1 between a stitch and a pin.
+
+Rows
+----
+
+The n row ``n0`` lies under the p row ``p0``. The n-well starts at y = 1.36
+and runs to the top edge in every cell, so flipped rows share it. Devices are
+``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` with L = 0.15 um
+and W from 0.42 um.
+
+The heights below are fixed for every cell. The reasons are the kit's
+contact and implant rules, and they set the widths a row may have.
+
+=========  ==========  ================================================
+level      y (um)      what sits there
+=========  ==========  ================================================
+track 0    0           VGND rail and li1 strip
+n0 bottom  0.315       ndiff starts here; W up to 0.705 (0.43 beside a pc.n contact)
+ncon       0.525       licons of n0, li1 pads 0.33 um high
+pc.n       1.02        gate contacts of n-only poly (track 3)
+pc.g       1.36        gate contacts of poly shared by both rows (track 4)
+pc.p       1.50        gate contacts of p-only poly
+p0 top     2.405       pdiff ends here; W up to 0.585
+pcon       2.195       licons of p0
+pin ends   0.27, 2.45  met1 pins
+track 8    2.72        VPWR rail and li1 strip
+=========  ==========  ================================================
+
+Diffusion keeps 0.315 um from every cell edge. Magic grows nsdm and psdm
+0.125 um around diffusion, so the implants of two neighbours meet exactly
+0.38 um apart, the implant spacing rule, whichever way the cells abut or
+flip. No implant is drawn by hand. The p row is limited to 0.585 um because
+a gate contact on pc.p needs 0.235 um to p diffusion (the kit's licon.9
+rule, kept by Magic as 0.11 um to the implant). A poly contact therefore
+never sits inside the p implant.
+
+Gate contacts sit between the rows. A gate shared by both rows is contacted
+on pc.g. A gate that only one row uses (a dummy, or a column whose two
+devices take different nets) is contacted on pc.n below the well edge or
+on pc.p above it. Pads on pc.n and pc.p in one column keep 0.21 um of poly
+between them. Neighbouring gates of one net are joined by a poly bar on the
+contact level, and a contact may sit on the bar over a supply diffusion,
+whose li1 runs to the rail and leaves the band free.
+
+Dummies
+-------
+
+A dummy closes each end of a diffusion stack. Where the stack ends on a
+supply, its gate, source and drain are all on that supply, and LVS drops it.
+Where it ends on a signal, the gate and the outer diffusion are on the supply
+and the inner diffusion stays on the signal, an off device that the CDL
+lists (R5). Dummy gates are tied on pc.n (n row) or pc.p (p row), at the
+outer diffusion column, with a short poly jog from the gate column.
+
+Control columns
+---------------
+
+The column straps of reg8 pass every slice at the same x, so every flip-flop
+keeps the control lines on fixed gate columns, counted in its own columns.
+
+==========  ======  ==========================================
+line        column  note
+==========  ======  ==========================================
+RESET_B     1
+SET_B       3       passes over the head's empty column
+CLK         5       under the head's CLK pin
+CLKB        9       under the head's CLKB pin
+DE          12      reserved for the enable slices
+DEB         13      reserved for the enable slices
+==========  ======  ==========================================
+
+The head cell ``sh_clkdrv`` is placed two sites right of the flip-flop's
+origin, which puts its CLK pin (its column 3) over column 5 and its CLKB pin
+(its column 7) over column 9. A flip-flop carries no other met1 on these
+columns.
+
+D and Q are reached by the router with a via2 from met3. The router's via2
+has 0.28 by 0.37 um of met2, which leaves 0.13 um to a wire on the next
+track, so tracks 2 and 4 beside D, and 4 and 6 beside Q, stay empty of met2
+within 0.65 um of each pin's via2 site, and the site lies on a gate column.
+
+A drawn example
+---------------
+
+``sh_clkdrv`` is ten sites wide. Its table lists the two rows, then each
+device by row, first gate column, finger count and orientation, then the
+gate contacts, the wires by track and the pins. The sketch shows the columns
+of the n row, with the diffusion nets under the gates::
+
+    gate column   0    1     2     3     4     5     6     7     8    9
+    n0 gate            DN1   MN2   MN2   MN1   MN1   MN3   DN7   DN8
+    n0 net         VGND  VGND  CLK   VGND  CKN   VGND  CLKB  VGND  VGND
+    diff column    1     2     3     4     5     6     7     8     9
+
+``device MN2 n0 2 -nf 2 -orient R0 -g CKN -s VGND -d CLK`` puts two fingers
+on gate columns 2 and 3 with the source on the left, so diffusion columns 2,
+3 and 4 carry VGND, CLK and VGND. The p row repeats the order with VPWR,
+except that MP3 has two fingers where MN3 has one: column 7 holds an off
+n dummy (DN7, gate on VGND) under the second p finger, so CLKB falls no
+sooner than CLK rises. ``bar pc.g 4 6 CK`` joins the three CK gates, and
+``pc 12 pc.g CK -gate 6`` contacts the bar on half column 12, over the VGND
+diffusion of column 6. ``wire li1v.10 ncon pcon CKN`` joins the n and p
+drains of the first inverter on li1, and ``wire li1h.4 6 10 CKN`` carries CKN
+along track 4 to the contact of the second inverter's gates.
+
+The track checker (``make check-tracks``) reads the .mag and the table and
+reports every li1, met1 or met2 shape that no table line declares, and every
+declared one that is not drawn.
+
+Changes from the plan's starting numbers
+----------------------------------------
+
+The plan put nwell, nsdm and psdm on one line at y = 1.36. The n-well stays
+there, but the implants are now grown by Magic from the diffusion, with
+diffusion 0.315 um from every edge. That keeps every poly contact out of the
+p implant, which a straight implant edge at 1.36 would not allow for contacts
+between the rows. The contact lines, the three gate contact levels, the row
+width limits, the stitch pad (0.32 by 0.26, since via1 needs 0.085 um of
+metal on two opposite sides) and the control columns are new.

@@ -1,0 +1,55 @@
+# shale-slice
+
+Standard cells and an 8-bit pitch-matched register macro (reg8) for SKY130,
+drawn by hand in Magic, for the lowest switching energy per clock at 1.8 V.
+A bit slice of reg8 holds one static master-slave flip-flop that takes both
+clock phases from a head cell at the top of the column, so no bit carries its
+own clock inverters. We measure it against the same RTL synthesised to
+`sky130_fd_sc_hd`.
+
+Every cell is drawn on one slice template (`doc/slice_template.rst`), from a
+table that lists its rows, devices, contacts and wires by track
+(`cells/NAME/NAME.tcl`). The committed `.mag` is the layout source; the CDL
+and Verilog are written by hand, and the LEF is written by Magic.
+
+## Cells
+
+| cell | function | size | state |
+|---|---|---|---|
+| `sh_tap` | n-well to VPWR, substrate to VGND | 2 sites | drawn |
+| `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column | 10 sites | drawn |
+
+The flip-flops, inverters, reg8 and the Liberty views are not built yet;
+`signoff/pending` lists every part of the plan that is still open.
+
+## Commands
+
+    make          # every view of every cell built so far (LEF and GDS in build/)
+    make test     # tcltest suites, track checker, OpenROAD rail proof, signoff run, pending list
+
+`make views` copies the built LEF over the committed one after a layout
+change, and `make mag` redraws each `.mag` from its table.
+
+## Tools
+
+The project needs Magic, Netgen, ngspice, OpenROAD, tclsh with tcltest, and
+`signoff`, the sign-off command of this machine. `make test` runs
+`signoff run signoff/shale.toml` whole. Its last line decides: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending` with its reason, and nothing may be released
+while that list holds a row. The process kit is read from `$PDK_ROOT`
+(`sky130A`).
+
+CI runs `.ci/run`, which checks the tools and calls `make test`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `tech/` | rule table, drawing library, track checker, Magic batch scripts |
+| `cells/NAME/` | table, layout, CDL, Verilog |
+| `lef/` | committed LEF, rebuilt and compared in every signoff run |
+| `bench/` | ngspice benches that signoff runs at both corners |
+| `signoff/` | configuration, locked specification, pending list |
+| `tests/` | tcltest suites, the OpenROAD rail proof, cases and planted faults |
+| `doc/` | slice template, design review, CI budget |
