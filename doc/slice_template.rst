@@ -82,9 +82,9 @@ Diffusion keeps 0.315 um from every cell edge. Magic grows nsdm and psdm
 0.125 um around diffusion, so the implants of two neighbours meet exactly
 0.38 um apart, the implant spacing rule, whichever way the cells abut or
 flip. No implant is drawn by hand. The p row is limited to 0.585 um because
-a gate contact on pc.p needs 0.235 um to p diffusion (the kit's licon.9
-rule, kept by Magic as 0.11 um to the implant). A poly contact therefore
-never sits inside the p implant.
+a gate contact on pc.p must keep 0.11 um from the p implant (licon.9), which
+Magic checks as 0.235 um to p diffusion. A poly contact therefore never sits
+inside the p implant.
 
 Gate contacts sit between the rows. A gate shared by both rows is contacted
 on pc.g. A gate that only one row uses (a dummy, or a column whose two

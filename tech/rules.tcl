@@ -108,6 +108,7 @@ define via1.ext  0.03 "more metal on two opposite sides (via.5a)"
 define nwell.edge  1.36 "n-well from here to the top edge, one straight line in every cell so that rows abut and MX-flipped rows share the well"
 define implant.grow 0.125 "Magic grows nsdm and psdm 0.125 around diffusion. Every diffusion keeps 0.315 from each cell edge, so implants of neighbours meet at exactly 0.38 (nsd.1, psd.1)"
 define edge.diff   0.315 "diffusion to any cell edge, for the implant spacing above"
+define edge.columns 1    "the first and last gate column of every cell hold no gate: a contacted diffusion beside them would come closer than edge.diff to the side edge"
 define edge.poly   0.105 "poly to any cell edge, half of poly.2"
 
 # tap

@@ -2,6 +2,9 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# one thread for each ngspice run
+set env(OMP_NUM_THREADS) 1
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set bench [file join $root bench clkdrv_column.sp]
 

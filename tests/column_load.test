@@ -2,6 +2,9 @@
 package require tcltest
 namespace import ::tcltest::*
 
+# one thread for each ngspice run
+set env(OMP_NUM_THREADS) 1
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Per phase and slice: two nfet and two pfet gates of 0.42 x 0.15 and 0.3 fF of

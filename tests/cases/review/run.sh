@@ -5,4 +5,4 @@ set -euo pipefail
 deck=$(mktemp --suffix=.sp)
 trap 'rm -f "$deck"' EXIT
 sed "s|\$PDK_ROOT|$PDK_ROOT|" "$1" > "$deck"
-ngspice -b "$deck" 2>&1 | grep -E '^q_' 
+OMP_NUM_THREADS=1 ngspice -b "$deck" 2>&1 | grep -E '^q_' 
