@@ -13,11 +13,11 @@ after another, from an empty ``build/``.
 step                                            time (s)      cores
 ==============================================  ============  =========
 ``make all``: LEF and GDS of 2 cells            3.0           2
-``make tests``: tcltest suites (26 tests)       10.7          2
+``make tests``: tcltest suites (29 tests)       11.0          2
 ``make check-tracks``                           0.1           2
 ``make pdn``: rail proof and 5 failing cases    1.8           2
-``signoff run signoff/shale.toml``              22.6          2
-total                                           38.2
+``signoff run signoff/shale.toml``              22.1          2
+total                                           38.0
 ==============================================  ============  =========
 
 The whole ``.ci/run`` took 34 s under ``taskset -c 0,1`` in a clean clone
