@@ -20,7 +20,7 @@ step                                            time (s)      cores
 total                                           38.0
 ==============================================  ============  =========
 
-The whole ``.ci/run`` took 34 s under ``taskset -c 0,1`` in a clean clone
+The whole ``.ci/run`` took 37 s under ``taskset -c 0,1`` in a clean clone
 with an empty HOME.
 
 The plan's later lines (characterisation 17 min, reg8 Liberty 10 min, the
