@@ -43,7 +43,7 @@ mag:
 	@for c in $(CELLS); do \
 	  (cd build/mag && $(BATCH) ../../tech/mag.tcl ../../cells/$$c/$$c.tcl ../../cells/$$c/$$c.mag > $$c.log 2>&1) || exit 1; \
 	  grep -q "^drc: " build/mag/$$c.log || { echo "$$c: no drc result, see build/mag/$$c.log"; exit 1; }; \
-	  grep "^drc: \|^  " build/mag/$$c.log; \
+	  grep "^drc: \|^  [A-Z]" build/mag/$$c.log; \
 	done
 
 check-tracks:
