@@ -2,10 +2,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# one thread for each ngspice run
-set env(OMP_NUM_THREADS) 1
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests spice.tcl]
 set bench [file join $root bench clkdrv_column.sp]
 
 # the bench's own .param and .meas lines, so the test follows any change to them
@@ -65,20 +63,7 @@ proc run_ideal {clk_rise clk_fall clkb_fall clkb_rise slews {load 10f} {stuck 0}
     append deck "vqclk clk_head clk0 0\nvqclkb clkb_head clkb0 0\n"
     append deck "c1 clk0 0 $load\nc2 clkb0 0 $load\n"
     append deck ".tran 1p 10n\n.end\n"
-    set folder [makeDirectory ideal_[clock clicks]]
-    set path [file join $folder ideal.sp]
-    set channel [open $path w]
-    puts $channel $deck
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    removeDirectory [file tail $folder]
-    return [list $figures $output]
+    return [run_deck $deck]
 }
 
 proc near {value expected {tolerance 0.5}} {

@@ -2,10 +2,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# one thread for each ngspice run
-set env(OMP_NUM_THREADS) 1
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests spice.tcl]
 
 # Per phase and slice: two nfet and two pfet gates of 0.42 x 0.15 and 0.3 fF of
 # line. Charge-based gate capacitance of a minimum device on the kit's models:
@@ -36,17 +34,11 @@ proc ideal_column_ff {} {
     }
     append deck ".tran 1p 3n\n.meas tran q integ i(vq) from=0.9n to=3n\n"
     append deck ".meas tran column_ff param='q / 1.8 * 1e15'\n.end\n"
-    set folder [makeDirectory column]
-    set path [file join $folder column.sp]
-    set channel [open $path w]
-    puts $channel $deck
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    removeDirectory column
-    if {![regexp {column_ff\s*=\s*([-+0-9.eE]+)} $output -> value]} {
+    lassign [run_deck $deck] figures output
+    if {![dict exists $figures column_ff]} {
         error "ngspice gave no column_ff:\n$output"
     }
-    return $value
+    return [dict get $figures column_ff]
 }
 
 test column-against-hand {the simulated column load is within 40% of the hand count} -body {

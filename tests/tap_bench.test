@@ -2,10 +2,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-# one thread for each ngspice run
-set env(OMP_NUM_THREADS) 1
-
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tests spice.tcl]
 
 # the bench with its tap replaced by the given elements
 proc run_tap_bench {elements} {
@@ -16,19 +14,7 @@ proc run_tap_bench {elements} {
         error "no xtap line in the bench"
     }
     set deck [string map {"\n.end" "\n.param vdd=1.8\n.end"} $deck]
-    set folder [makeDirectory tap]
-    set path [file join $folder tap.sp]
-    set channel [open $path w]
-    puts $channel $deck
-    close $channel
-    catch {exec ngspice -b $path 2>@1} output
-    removeDirectory tap
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_]+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    lassign [run_deck $deck] figures
     return $figures
 }
 
