@@ -51,21 +51,23 @@ First review
      - high
      - Set and reset act on the unclocked forward gate of each latch, with
        one polarity in both latches (R12).
-     - Nothing yet. The vector session ``vectors_sh_dffr``, which holds
-       reset across a CLK rise with D at the other level, is not built yet
-       and comes with the sh_dffr layout. The other flip-flops' sessions come
-       with their cells, and signoff's removal probe in ``arcs`` comes with
-       the Liberty from ``char/``.
+     - The vector session ``vectors_sh_dffr`` on the extracted sh_dffr at
+       tt and ss (signoff ``spec``), which asserts reset in each clock phase
+       and holds it across a CLK rise with D = 1: 0 mismatches in 39 judged
+       cycles at each corner. The other flip-flops' sessions come with their
+       cells, and signoff's removal probe in ``arcs`` comes with the Liberty
+       from ``char/``.
    * - R5
      - Fully tied dummies short D or Q to a rail where a stack must end on
        a signal.
      - medium
      - At a signal end the dummy's gate and outer diffusion go to the
        supply, its inner diffusion stays on the signal, and the CDL lists it.
-     - Signoff ``lvs`` on sh_clkdrv, whose DN7 is such an off dummy beside
-       CLKB (pass). The planted fault ``dummy_contact_removed``, which cuts
-       the supply contact of a signal-ended dummy, is not built yet and comes
-       with the sh_dffr layout.
+     - Signoff ``lvs`` on sh_clkdrv (DN7 beside CLKB) and on sh_dffr, whose
+       six off dummies close stacks on D, Q, mb and sb (pass). The planted
+       fault ``dummy_contact_removed`` removes the only VGND contact of DN1,
+       the dummy beside D, and signoff ``faults`` shows ``lvs`` failing on
+       it.
    * - R6
      - The planned widths were short of the contact and spacing rules.
      - medium
@@ -136,11 +138,11 @@ LEF. R13 and R14 were not simulated.
        the same deck gave Q below 0.05 V in both phases. sh_dffsr takes the
        compound gates of the same polarity. This adds two devices to
        sh_dffr's count.
-     - The schematic ``cells/sh_dffr/sh_dffr.cdl`` has master NAND2(m,
-       RESET_B), slave NOR2(s, RESET) and the local inverter, 24 devices. Its
-       vector session ``vectors_sh_dffr``, with reset asserted in each clock
-       phase and held across a CLK rise, is not built yet and comes with the
-       sh_dffr layout. The sh_dffsr session comes with that cell.
+     - sh_dffr is drawn with master NAND2(m, RESET_B), slave NOR2(s, RESET)
+       and the local inverter, and passes signoff ``lvs`` and ``logic``. Its
+       vector session ``vectors_sh_dffr`` asserts reset in each clock phase
+       and holds it across a CLK rise, with 0 mismatches at tt and ss. The
+       sh_dffsr session comes with that cell.
    * - R13
      - A setup or hold time stated at the capture-failure edge passes
        timing while CLK to Q there is far longer than its table.
@@ -168,13 +170,12 @@ LEF. R13 and R14 were not simulated.
        check-tracks``) fails any cell with met2 on a track beside D or Q
        within 0.65 um of the pin's via2 site. ``tests/tracks.test`` tests
        it on fixture cells (the keep-out cases ``tracks-7.*``) and on the
-       check called directly (``tracks-8.*``). The OpenROAD pin access test
-       (``tests/pinaccess/run.sh``, part of ``make test``) passes on a
-       stand-in LEF with sh_dffr's pins where the slice template puts them
-       (``tests/cases/pinaccess/sh_dffr_standin.lef``), and fails a copy
-       with met2 on both tracks beside D. Pin access on the drawn sh_dffr is
-       not built yet and comes with the sh_dffr layout. Signoff ``routed``
-       comes with ``block/``.
+       check called directly (``tracks-8.*``), and the drawn sh_dffr passes
+       it. The OpenROAD pin access test (``tests/pinaccess/run.sh``, part of
+       ``make test``) passes on the drawn sh_dffr in all four orientations,
+       and fails a stand-in copy with met2 on both tracks beside D
+       (``tests/cases/pinaccess``). Signoff ``routed`` comes with
+       ``block/``.
 
 Review of the corrections
 -------------------------
@@ -253,13 +254,16 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
      - Targets of 18 sites for sh_dffr and sh_dffs, and reg8's area
        restated. The DE and DEB columns and the R15 keep-outs are checked
        again in the wider cell.
-     - Not built yet: sh_dffr is not drawn, and its ``CELL.area_um2`` comes
-       with the sh_dffr layout. While it was being drawn the bit pitch moved
+     - sh_dffr is drawn at 19 sites (8.74 by 3.40 um, ``sh_dffr.area_um2``
+       = 29.716 in signoff), one more than the target: the RESET inverter takes
+       two fingers in the middle of the p row, so that each of the two dummies
+       between its three stacks has VPWR on one side (the sh_dffr page,
+       section Layout). The DE and DEB columns moved to columns 15 and 17,
+       clear of the logic, and the track checker holds every control column
+       and the R15 keep-outs on the drawn cell. While it was being drawn the bit pitch moved
        to ten tracks (3.40 um), because at eight tracks the band between the
        rows held only two poly contact levels (rules ``pc.n``, ``pc.g``,
        ``pc.p`` and ``site.height`` in ``tech/rules.tcl``, and the Slice
        template page, section Changes from the plan's starting numbers).
-       That raises reg8 to about 9 x 10.12 x 3.40 = 309.7 um². The sh_dffr
-       page, section Layout, shows why its p row needs 19 sites at least and
-       why no routing has been found yet. The pin access stand-in for sh_dffr
-       is still 14 sites wide.
+       At 19 sites a slice is 1 + 2 + 19 + 1 = 23 sites (10.58 um), so
+       reg8 with its head row is about 9 x 10.58 x 3.40 = 323.7 um².

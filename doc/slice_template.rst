@@ -36,8 +36,11 @@ Odd half columns are gate columns and even ones are diffusion columns. A
 the spacing rule to a wire on the next, so at any height only one of two
 neighbouring half columns may carry metal. The table names a track by layer,
 direction and index: ``li1v.6`` is li1 at x = 1.38, ``m2h.4`` is met2 at
-y = 1.36. The first and last gate column of a cell hold no gate, so that
-diffusion keeps 0.315 um from the side edges.
+y = 1.36. li1 may also run along the contact line of either row
+(``li1h.ncon``, ``li1h.pcon``), over the gates, to join contacts and gate
+pads of one net where no contact of another net lies between them. The first
+and last gate column of a cell hold no gate, so that diffusion keeps 0.315 um
+from the side edges.
 
 Rails
 -----
@@ -124,18 +127,30 @@ keeps the control lines on fixed gate columns, counted in its own columns.
 ==========  ======  ==========================================
 line        column  note
 ==========  ======  ==========================================
-RESET_B     1
-SET_B       3       passes over the head's empty column
 CLK         5       under the head's CLK pin
 CLKB        9       under the head's CLKB pin
-DE          12      reserved for the enable slices
-DEB         13      reserved for the enable slices
+RESET_B     12      over the reset inverter's gates in sh_dffr
+SET_B       13
+DE          15      reserved for the enable slices
+DEB         17      reserved for the enable slices
 ==========  ======  ==========================================
 
 The head cell ``sh_clkdrv`` is placed two sites right of the flip-flop's
 origin, which puts its CLK pin (its column 3) over column 5 and its CLKB pin
-(its column 7) over column 9. A flip-flop carries no other met1 on these
-columns.
+(its column 7) over column 9. The head covers columns 2 to 11, so RESET_B,
+SET_B, DE and DEB lie right of it and pass the head row on their way to the
+macro's top edge. A flip-flop carries no met1 of another net within met1
+spacing of any control column, whether it uses the line or only keeps it
+free for the tiler's strap. The table marks a flip-flop with ``-control yes``
+on its cell line, and the track checker then reports every control pin off
+its column and every met1 shape too close to a strap.
+
+The columns were first put at RESET_B 1, SET_B 3, DE 12 and DEB 13, all six
+lines within the left 14 sites. Under them only 11 of the first 28 half
+columns kept met1 free, and no routing of sh_dffr was found at 19 or 20
+sites (the sh_dffr page, section Layout). With RESET_B over the reset gates and
+SET_B, DE and DEB at the right end, the master and slave latches keep met1
+free between the clock columns, and sh_dffr routes at 19 sites.
 
 D and Q are reached by the router with a via2 from met3. The router's via2
 has 0.28 by 0.37 um of met2, which leaves 0.13 um to a wire on the next

@@ -111,7 +111,7 @@ proc ::draw::check_level {name} {
 
 proc ::draw::cmd_cell {name args} {
     variable model
-    set opt [options $args {sites class} {sites}]
+    set opt [options $args {sites class control} {sites}]
     set sites [integer [dict get $opt sites] "-sites"]
     if {$sites < 2} {
         fail "a cell needs at least 2 sites"
@@ -123,6 +123,13 @@ proc ::draw::cmd_cell {name args} {
             fail "class must be core or welltap"
         }
         dict set model class [dict get $opt class]
+    }
+    dict set model control 0
+    if {[dict exists $opt control]} {
+        if {[dict get $opt control] ni {yes no}} {
+            fail "-control must be yes or no"
+        }
+        dict set model control [expr {[dict get $opt control] eq "yes"}]
     }
 }
 
@@ -281,10 +288,15 @@ proc ::draw::cmd_bar {lev first last net} {
         net [net $net] line $::draw::line]
 }
 
-# Tracks are named LAYER + v or h + index: li1v.6, m1v.7, li1h.4, m1h.2, m2h.3
+# Tracks are named LAYER + v or h + index: li1v.6, m1v.7, li1h.4, m1h.2, m2h.3.
+# li1 also runs along the contact lines of the rows, li1h.ncon and li1h.pcon,
+# to join contacts and gates of one net over the diffusion.
 proc ::draw::parse_track {name} {
+    if {[regexp {^li1h\.(ncon|pcon)$} $name -> index]} {
+        return [list li1 h $index]
+    }
     if {![regexp {^(li1|m1|m2)([vh])\.([0-9]+)$} $name -> layer direction index]} {
-        fail "bad track name \"$name\": expected li1v.M, li1h.J, m1v.M, m1h.J or m2h.J"
+        fail "bad track name \"$name\": expected li1v.M, li1h.J, li1h.ncon, li1h.pcon, m1v.M, m1h.J or m2h.J"
     }
     if {$layer eq "m2" && $direction eq "v"} {
         fail "met2 runs horizontally only"
@@ -648,7 +660,8 @@ proc ::draw::item_shapes {item} {
                 lappend out [box $type [expr {$xx - $half_w}] [expr {$a - $half_w}] \
                     [expr {$xx + $half_w}] [expr {$b + $half_w}]]
             } else {
-                set yy [y [dict get $item index]]
+                set index [dict get $item index]
+                set yy [expr {[string is integer -strict $index] ? [y $index] : [level $index]}]
                 set a [x [dict get $item from]]
                 set b [x [dict get $item to]]
                 lappend out [box $type [expr {$a - $half_w}] [expr {$yy - $half_w}] \

@@ -326,8 +326,40 @@ proc ::tracks::check_cell {table} {
     # via2 access of met2 pins
     set met2 [expr {[dict exists $drawn met2] ? [dict get $drawn met2] : {}}]
     lassign [pin_access $model $met2] access sites
-    return [list [concat $findings $access] $sites]
+
+    # control columns of a flip-flop
+    set control {}
+    if {[dict get $model control]} {
+        set control [control_columns $model [met1_by_net $model]]
+    }
+    return [list [concat $findings $access $control] $sites]
 }
+
+# Declared met1 with its net: {net type x1 y1 x2 y2}, in units
+proc ::tracks::met1_by_net {model} {
+    set out {}
+    foreach item [dict get $model items] {
+        foreach shape [::draw::item_shapes $item] {
+            lassign $shape type x1 y1 x2 y2
+            if {$type eq "metal1"} {
+                lappend out [list [dict get $item net] $type \
+                    [units $x1] [units $y1] [units $x2] [units $y2]]
+            }
+        }
+    }
+    set height [::shale::R site.height]
+    set half_x [expr {[::shale::R stitch.padx] / 2.0}]
+    set half_y [expr {[::shale::R stitch.pady] / 2.0}]
+    foreach m [dict get $model stitches] {
+        set xx [::shale::x $m]
+        foreach {net yy} [list VGND 0.0 VPWR $height] {
+            lappend out [list $net metal1 [units [expr {$xx - $half_x}]] [units [expr {$yy - $half_y}]] \
+                [units [expr {$xx + $half_x}]] [units [expr {$yy + $half_y}]]]
+        }
+    }
+    return $out
+}
+
 
 # Data pin access
 
@@ -401,6 +433,57 @@ proc ::tracks::pin_access {model shapes} {
     return [list $findings $sites]
 }
 
+# Control columns
+
+# The column straps of reg8 run on fixed gate columns through every flip-flop,
+# as wide as a met1 pin and from pin.lo to pin.hi. A flip-flop's own control
+# pin must sit on its column, and no met1 of any other net may come within
+# met1 spacing of a strap, whether the cell has that pin or only keeps the
+# column free for the tiler.
+proc ::tracks::control_columns {model shapes} {
+    set findings {}
+    set space [units [::shale::R met1.space]]
+    set half [units [expr {[::shale::R contact.size] / 2.0 + [::shale::R mcon.m1.x]}]]
+    set low [expr {[units [::shale::level pin.lo]] - $space}]
+    set high [expr {[units [::shale::level pin.hi]] + $space}]
+    set pins [dict get $model pins]
+    foreach line {RESET_B SET_B CLK CLKB DE DEB} {
+        set column [::shale::R control.$line]
+        set m [expr {2 * $column + 1}]
+        if {[dict exists $pins $line]} {
+            set pin [dict get $pins $line]
+            if {[dict get $pin layer] ne "m1" || [dict get $pin first] != $m || [dict get $pin last] != $m} {
+                lappend findings "control pin $line is not on its column $column (m1v.$m)"
+            }
+        }
+        set center [units [::shale::x $m]]
+        set left [expr {$center - $half}]
+        set right [expr {$center + $half}]
+        foreach shape $shapes {
+            lassign $shape net type x1 y1 x2 y2
+            if {$net eq $line && [dict exists $pins $line]} {
+                continue
+            }
+            if {$y2 <= $low || $y1 >= $high} {
+                continue
+            }
+            if {$x2 <= $left} {
+                set distance [expr {$left - $x2}]
+            } elseif {$x1 >= $right} {
+                set distance [expr {$x1 - $right}]
+            } else {
+                set distance 0
+            }
+            if {$distance < $space} {
+                lappend findings "control column $line ($column, m1v.$m): met1 of $net\
+                    [show [list $x1 $y1 $x2 $y2]] um is [um $distance] um from its strap\
+                    (met1 spacing [um $space])"
+            }
+        }
+    }
+    return $findings
+}
+
 # "a", "a and b", "a, b and c"
 proc ::tracks::enumerate {words} {
     if {[llength $words] < 2} {
@@ -436,6 +519,10 @@ proc ::tracks::main {tables} {
         if {$keepout} {
             lappend counts "$keepout keep-out"
         }
+        set columns [llength [lsearch -all $findings control*]]
+        if {$columns} {
+            lappend counts "$columns control"
+        }
         set unreached [llength [lsearch -all $findings {pin * has no via2 access site}]]
         if {$unreached} {
             lappend counts "$unreached [expr {$unreached == 1 ? {pin} : {pins}}] without access"
@@ -444,7 +531,8 @@ proc ::tracks::main {tables} {
             puts "$name: FAIL, [enumerate $counts]"
             set failed 1
         } elseif {[llength $sites]} {
-            puts "$name: pass, li1 met1 met2 match the table, via2 keep-out clear for [enumerate $sites]"
+            set clear [expr {[dict get $::draw::model control] ? ", control columns clear" : ""}]
+            puts "$name: pass, li1 met1 met2 match the table, via2 keep-out clear for [enumerate $sites]$clear"
         } else {
             puts "$name: pass, li1 met1 met2 match the table"
         }

@@ -32,9 +32,9 @@ proc matching {run pattern} {
 
 # Committed cells
 
-test tracks-1.1 {both committed cells match their tables} -body {
-    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl
-} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table}}}
+test tracks-1.1 {the committed cells match their tables} -body {
+    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl cells/sh_dffr/sh_dffr.tcl
+} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table} {sh_dffr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear}}}
 
 # Moved wires
 
@@ -224,5 +224,64 @@ test tracks-8.5 {a met2 pin with no track fails} -body {
 test tracks-8.6 {a met2 pin with a garbled access site fails} -body {
     access_of {layer m2 track 3 first 1 last 13 access 9.5 dir input} {}
 } -returnCodes error -result {pin D has access site "9.5", expected a half column}
+
+# Control columns, on shapes given in 0.005 um units. The DE strap on
+# column 15 runs from x = 7.015 to 7.245 um (1403 to 1449), SET_B ends at
+# 6.325 (1265) on its left and DEB begins at 7.935 (1587) on its right. The
+# band the straps guard runs from y = 0.13 to 3.27 um (26 to 654).
+
+proc columns_of {pins shapes} {
+    ::tracks::control_columns [dict create pins $pins] $shapes
+}
+
+test tracks-10.1 {left of a reserved column, 0.14 um passes and 0.135 um is flagged, in either order} -body {
+    set far {X metal1 1293 200 1375 300}
+    set near {X metal1 1293 200 1376 300}
+    list [columns_of {} [list $far $near]] [columns_of {} [list $near $far]]
+} -result [lrepeat 2 {{control column DE (15, m1v.31): met1 of X 6.465 1.000 6.880 1.500 um is 0.135 um from its strap (met1 spacing 0.140)}}]
+
+test tracks-10.2 {right of a reserved column, 0.14 um passes and 0.135 um is flagged, in either order} -body {
+    set far {X metal1 1477 200 1559 300}
+    set near {X metal1 1476 200 1559 300}
+    list [columns_of {} [list $far $near]] [columns_of {} [list $near $far]]
+} -result [lrepeat 2 {{control column DE (15, m1v.31): met1 of X 7.380 1.000 7.795 1.500 um is 0.135 um from its strap (met1 spacing 0.140)}}]
+
+test tracks-10.3 {a stitch pad ending where the guarded band begins passes, one unit further it is flagged} -body {
+    columns_of {} {{VGND metal1 1210 -26 1274 26} {VGND metal1 1210 -26 1274 27}}
+} -result {{control column SET_B (13, m1v.27): met1 of VGND 6.050 -0.130 6.370 0.135 um is 0.000 um from its strap (met1 spacing 0.140)}}
+
+test tracks-10.4 {a control pin may carry its own net on its column, a reserved column carries none} -body {
+    columns_of {CLK {layer m1 first 11 last 11 dir input}} {
+        {CLK metal1 483 300 529 400} {SET_B metal1 1219 300 1265 400}
+    }
+} -result {{control column SET_B (13, m1v.27): met1 of SET_B 6.095 1.500 6.325 2.000 um is 0.000 um from its strap (met1 spacing 0.140)}}
+
+test tracks-10.5 {a control pin on another line's column is flagged twice} -body {
+    columns_of {CLK {layer m1 first 19 last 19 dir input}} {{CLK metal1 851 54 897 626}}
+} -result {{control pin CLK is not on its column 5 (m1v.11)} {control column CLKB (9, m1v.19): met1 of CLK 4.255 0.270 4.485 3.130 um is 0.000 um from its strap (met1 spacing 0.140)}}
+
+test tracks-10.6 {a met2 control pin is flagged} -body {
+    columns_of {RESET_B {layer m2 track 3 first 25 last 25 access 25 dir input}} {}
+} -result {{control pin RESET_B is not on its column 12 (m1v.25)}}
+
+test tracks-10.7 {a garbled -control value is a table error} -setup {
+    set table [makeFile {cell bad -sites 4 -control maybe} control_bad.tcl]
+} -body {
+    ::draw::load_table $table
+} -cleanup {
+    removeFile control_bad.tcl
+} -returnCodes error -match glob -result {*control_bad.tcl:1: -control must be yes or no}
+
+test tracks-10.8 {the committed sh_dffr with a met1 wire on the SET_B column fails} -setup {
+    set directory [makeDirectory control_case]
+    file copy -force $root/cells/sh_dffr/sh_dffr.tcl $root/cells/sh_dffr/sh_dffr.mag $directory
+    set channel [open $directory/sh_dffr.tcl a]
+    puts $channel "wire m1v.27 t3 t4 s"
+    close $channel
+} -body {
+    lsearch -all -inline [lindex [::tracks::check_cell $directory/sh_dffr.tcl] 0] control*
+} -cleanup {
+    removeDirectory control_case
+} -result {{control column SET_B (13, m1v.27): met1 of s 6.140 0.950 6.280 1.430 um is 0.000 um from its strap (met1 spacing 0.140)}}
 
 cleanupTests

@@ -1,15 +1,15 @@
 * sh_dffr: rising-edge D flip-flop, asynchronous reset, clock phases from the column head
 .SUBCKT sh_dffr CLK CLKB D Q RESET_B VGND VNB VPB VPWR
 *.PININFO CLK:I CLKB:I D:I Q:O RESET_B:I VGND:B VNB:B VPB:B VPWR:B
-* local reset inverter
-MMNR RESET RESET_B VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
-MMPR RESET RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* local reset inverter, two fingers a side
+MMNR RESET RESET_B VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.42 l=0.15
+MMPR RESET RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=2 w=0.42 l=0.15
 * master transmission gate, open while CLK is low
 MMNT1 D CLKB m VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
 MMPT1 D CLK m VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-* master forward gate NAND2(m, RESET_B)
-MMNA1 mb m na VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
-MMNA2 na RESET_B VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+* master forward gate NAND2(m, RESET_B); the m device sits at VGND
+MMNA2 mb RESET_B na VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNA1 na m VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
 MMPA1 mb m VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 MMPA2 mb RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 * master feedback, drives m while CLK is high
@@ -33,4 +33,11 @@ MMPS2 sfp CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 * output inverter, Q = !s
 MMNQ Q s VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
 MMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* off dummies that close stacks ending on a signal: gate and outer side on the supply
+MDN1 D VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDN17 Q VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDP1 D VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP10 mb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP13 sb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP17 Q VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 .ENDS sh_dffr

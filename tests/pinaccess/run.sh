@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.."
 root=$PWD
 
 # cells to prove, each read from build/lef/CELL.lef
-cells="sh_clkdrv"
+cells="sh_clkdrv sh_dffr"
 
 openroad=${OPENROAD:-openroad}
 threads=2
@@ -109,7 +109,7 @@ site=$lef/shale_site.lef
 standin=sh_dffr_standin
 begin=$(date +%s%N)
 
-# real cells, then the stand-in for sh_dffr
+# drawn cells side by side, then the stand-in that the cases below are cut from
 cell_lefs=()
 for cell in $cells; do
   cell_lefs+=("$lef/$cell.lef")

@@ -10,7 +10,9 @@ own clock inverters. We measure it against the same RTL synthesised to
 Every cell is drawn on one slice template (`doc/slice_template.rst`), from a
 table that lists its rows, devices, contacts and wires by track
 (`cells/NAME/NAME.tcl`). The committed `.mag` is the layout source; the CDL
-and Verilog are written by hand, and the LEF is written by Magic.
+and Verilog are written by hand, and the LEF is written by Magic. A flip-flop's
+table is routed by `tech/route.py` from a hand placement
+(`cells/NAME/NAME.route.json`) and says so in its first line.
 
 ## Cells
 
@@ -18,8 +20,9 @@ and Verilog are written by hand, and the LEF is written by Magic.
 |---|---|---|---|
 | `sh_tap` | n-well to VPWR, substrate to VGND | 2 sites | drawn |
 | `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column | 10 sites | drawn |
+| `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 19 sites | drawn |
 
-The flip-flops, inverters, reg8 and the Liberty views are not built yet;
+The other flip-flops, the inverters, reg8 and the Liberty views are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
 
 ## Commands
@@ -30,13 +33,13 @@ The flip-flops, inverters, reg8 and the Liberty views are not built yet;
 `make views` copies the built LEF over the committed one after a layout
 change, and `make mag` redraws each `.mag` from its table. `make test` also
 runs the OpenROAD pin access test (`make pinaccess`, `tests/pinaccess/run.sh`).
-It places the built cells and a stand-in for sh_dffr's pins in every row
-orientation, has the detailed router find an access point on every signal
+It places the built sh_clkdrv and sh_dffr in every row orientation, has the detailed router find an access point on every signal
 pin, and checks that each negative case fails for its reason.
 
 ## Tools
 
-The project needs Magic, Netgen, ngspice, OpenROAD, tclsh with tcltest, and
+The project needs Magic, Netgen, ngspice, OpenROAD, tclsh with tcltest,
+Python 3 (for the router, no packages), and
 `signoff`, the sign-off command of this machine. `make test` runs
 `signoff run signoff/shale.toml` whole. Its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
@@ -50,7 +53,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 | path | contents |
 |---|---|
-| `tech/` | rule table, drawing library, track checker, Magic batch scripts |
+| `tech/` | rule table, drawing library, router, track checker, Magic batch scripts |
 | `cells/NAME/` | table, layout, CDL, Verilog |
 | `lef/` | committed LEF, rebuilt and compared in every signoff run |
 | `bench/` | ngspice benches that signoff runs at both corners |
