@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BATCH    := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := sh_tap sh_clkdrv sh_dffr
+CELLS := sh_tap sh_clkdrv sh_dffr sh_dffsr
 LEFS  := $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/shale_site.lef
 GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
 

@@ -35,8 +35,10 @@ First review
      - Rails 0.28 um wide, tracks 1 and 9 empty of met2.
      - ``make pdn``: a row of sh_tap and sh_clkdrv with met2 follow-pins and
        met4 stripes, where every stripe must land with vias on every rail,
-       and a copy with 0.26 um rails that must fail. Signoff ``routed`` is
-       not built yet.
+       and a copy with 0.26 um rails that must fail. sh_dffr and sh_dffsr
+       draw the same 0.28 um rails from the same rule table, and signoff
+       ``lef`` and ``abutment`` pass on them; they are not in the pdn row.
+       Signoff ``routed`` is not built yet.
    * - R3
      - A stitch's via1 pad on the cell edge reaches into the next row and
        touches a control pin that stops only 0.07 um short of the edge.
@@ -54,9 +56,11 @@ First review
      - The vector session ``vectors_sh_dffr`` on the extracted sh_dffr at
        tt and ss (signoff ``spec``), which asserts reset in each clock phase
        and holds it across a CLK rise with D = 1: 0 mismatches in 39 judged
-       cycles at each corner. The other flip-flops' sessions come with their
-       cells, and signoff's removal probe in ``arcs`` comes with the Liberty
-       from ``char/``.
+       cycles at each corner. ``vectors_sh_dffsr`` asserts set and reset in
+       each phase, holds set across a CLK rise with D = 0 and reset with
+       D = 1: 0 mismatches in 56 judged cycles at each corner. The sh_dffs
+       session comes with that cell, and signoff's removal probe in ``arcs``
+       comes with the Liberty from ``char/``.
    * - R5
      - Fully tied dummies short D or Q to a rail where a stack must end on
        a signal.
@@ -141,8 +145,13 @@ LEF. R13 and R14 were not simulated.
      - sh_dffr is drawn with master NAND2(m, RESET_B), slave NOR2(s, RESET)
        and the local inverter, and passes signoff ``lvs`` and ``logic``. Its
        vector session ``vectors_sh_dffr`` asserts reset in each clock phase
-       and holds it across a CLK rise, with 0 mismatches at tt and ss. The
-       sh_dffsr session comes with that cell.
+       and holds it across a CLK rise, with 0 mismatches at tt and ss.
+       sh_dffsr is drawn with the OAI21 and AOI21 of the same polarity and
+       passes ``lvs`` and ``logic``; its session (56 cycles, 0 mismatches at
+       tt and ss) includes both inputs asserted and released in either
+       order. ``tests/vectors.test`` runs its schematic with SET_B and
+       RESET_B swapped, which mismatches (vectors-8.6), and the planted fault
+       ``dffsr_set_reset_swapped`` fails signoff ``lvs``.
    * - R13
      - A setup or hold time stated at the capture-failure edge passes
        timing while CLK to Q there is far longer than its table.

@@ -199,9 +199,17 @@ both of them, one pad for the n gate and one for the p gate, and left its
 neighbours no level for their own contacts. At 3.40 um there are three
 levels 0.51 um apart (pc.n, pc.g and pc.p), as described under Rows.
 
-The taller pitch raises the area by a quarter. reg8 with its head row is now
-about 9 x 10.12 x 3.40 = 309.7 um², against the plan's 9 x 10.12 x 2.72 =
-248 um².
+sh_dffsr, the densest central cell, is drawn on the same ten tracks: its
+signals use met2 tracks 2 to 8 and all three contact levels, and it needs
+26 sites at that pitch (the sh_dffsr page). The pitch decision therefore
+stands at ten tracks (3.40 um) for every flip-flop.
+
+The taller pitch raises the area by a quarter, and the flip-flops came out
+wider than the plan's targets (19 sites for sh_dffr against 18, 26 for
+sh_dffsr against 22). reg8 tiles sh_dffr and sh_dffs, so with sh_dffs no
+wider than sh_dffr a slice is 1 + 2 + 19 + 1 = 23 sites (10.58 um), and reg8
+with its head row is about 9 x 10.58 x 3.40 = 324 um², against the plan's
+9 x 10.12 x 2.72 = 248 um².
 
 The plan put nwell, nsdm and psdm on one line at y = 1.36. The n-well edge is
 one straight line in every cell as planned, now at 1.70 in the taller slice,

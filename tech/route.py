@@ -292,17 +292,24 @@ class Router:
             node = ('n', 'li', m, lev)
             self.terms[net].append([(node, [])])
         # gate pads; neighbouring gates of one net share a pad through a poly bar
+        # a placement may name the contact levels a column's gate can use
+        names = {'pc.n': 't3', 'pc.g': 'pcg', 'pc.p': 't6'}
+        allowed = {int(c): {names[level] for level in levels} for c, levels in self.opts.get('pads', {}).items()}
+
+        def levels(c, choices):
+            return tuple(level for level in choices if c not in allowed or level in allowed[c])
+
         groups = []
         for c in range(1, S - 1):
             nn = cell.ginfo.get(('n', c))
             pp = cell.ginfo.get(('p', c))
             if nn and pp and nn[0] == pp[0]:
-                groups.append((c, 'both', nn[0], ('t3', 'pcg', 't6')))
+                groups.append((c, 'both', nn[0], levels(c, ('t3', 'pcg', 't6'))))
                 continue
             if nn:
-                groups.append((c, 'n', nn[0], ('t3', 'pcg')))
+                groups.append((c, 'n', nn[0], levels(c, ('t3', 'pcg'))))
             if pp:
-                groups.append((c, 'p', pp[0], ('pcg', 't6')))
+                groups.append((c, 'p', pp[0], levels(c, ('pcg', 't6'))))
         merged = set()
         if self.opts.get('bars', True):
             for a in groups:
@@ -410,7 +417,51 @@ class Router:
                 hist[r] += self.opts.get('hfac', 0.3)
             pres = min(pres * self.opts.get('pgrow', 1.3), 1e4)
         self.hist = hist
+        if best[0]:
+            best = self.repair(best, rnd)
         return best
+
+    def owners(self, routes):
+        owner = defaultdict(set)
+        for net, rs in routes.items():
+            for r in rs:
+                owner[r].add(net)
+        return owner
+
+    def repair(self, best, rnd, rounds=20):
+        """Reroute the nets left in conflict one at a time, each kept off every
+        other net, and keep a change only when the conflicts drop."""
+        routes = {k: list(v) for k, v in best[1].items()}
+        count, bad = best[0], best[2]
+        for _ in range(rounds):
+            if not count:
+                break
+            owner = self.owners(routes)
+            nets = sorted({n for r in bad for n in owner.get(r, ())})
+            rnd.shuffle(nets)
+            groups = [(net,) for net in nets] + [pair for pair in itertools.permutations(nets, 2)]
+            improved = False
+            for group in groups:
+                self.occ = defaultdict(Counter)
+                for r, n in self.fixed.items():
+                    self.add_occ(r, n)
+                for n, rs in routes.items():
+                    if n not in group:
+                        for r in rs:
+                            self.add_occ(r, n)
+                trial = {n: rs for n, rs in routes.items() if n not in group}
+                for net in group:
+                    trial[net] = list(self.route_net(net, defaultdict(float), 1e6))
+                    for r in trial[net]:
+                        self.add_occ(r, net)
+                trial_bad = self.conflicts(trial)
+                if len(trial_bad) < count:
+                    routes, count, bad, improved = trial, len(trial_bad), trial_bad, True
+                    if not count:
+                        break
+            if not improved:
+                break
+        return (count, routes, bad)
 
     def add_occ(self, r, net):
         self.occ[r][net] += 1
@@ -536,10 +587,13 @@ class Router:
             tree.add(u)
             used.add(u)
             used.update(extra)
-            # remove all groups satisfied
-            pending = [g for g in pending if not any(n == u for n, _ in terms[g])] if True else pending
-            if gi in pending:
-                pending.remove(gi)
+            # every group with an option on u is served there, with that option's pad
+            for g in list(pending):
+                for n, more in terms[g]:
+                    if n == u:
+                        used.update(more)
+                        pending.remove(g)
+                        break
         # supply contacts drop to the strip directly
         if net in ('VGND', 'VPWR'):
             pass
@@ -728,8 +782,10 @@ def emit(spec, opts, routes, name, source):
     L.append('')
     # pins
     L.append('# pins')
-    for net, m in (('CLK', opts['lines']['CLK']), ('CLKB', opts['lines']['CLKB']), ('RESET_B', opts['lines']['RESET_B'])):
-        L.append('pin %s %d %d -dir input' % (net, m, m))
+    gates = {cell.ginfo[key][0] for key in cell.ginfo}
+    for net, m in sorted(opts['lines'].items(), key=lambda item: item[1]):
+        if net in gates:
+            L.append('pin %s %d %d -dir input' % (net, m, m))
     for net, t, acc, d in (('D', 't3', opts['dacc'], 'input'), ('Q', 't5', opts['qacc'], 'output')):
         ms = [q[1] for q in routes[net] if q[0] == 'via1' and q[2] == t] + [acc]
         ms += [q[2] for q in routes[net] if q[0] == 'e' and q[1] == 'm2' and q[3] == t] + [q[5] for q in routes[net] if q[0] == 'e' and q[1] == 'm2' and q[3] == t]
@@ -763,7 +819,7 @@ def main(argv):
     sites = spec['sites']
     opts = {'lines': spec['lines'], 'stitches': [1, 2 * sites - 1], 'dacc': spec['dacc'], 'qacc': spec['qacc'],
             'dspan': True, 'hfac': spec.get('hfac', 0.3), 'pgrow': spec.get('pgrow', 1.3),
-            'weights': spec.get('weights', {}), 'seed': spec['seed']}
+            'weights': spec.get('weights', {}), 'pads': spec.get('pads', {}), 'seed': spec['seed']}
     try:
         router = Router(Cell(spec), opts)
     except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:

@@ -1,4 +1,4 @@
-# CLK and CLKB pin capacitance of the extracted sh_dffr against a hand count
+# CLK and CLKB pin capacitance of the extracted flip-flops against a hand count
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -65,17 +65,17 @@ proc require {figures names} {
 }
 
 # signoff's extraction, made again when it is missing or older than the layout
-proc extracted_netlist {} {
+proc extracted_netlist {{cell sh_dffr}} {
     global root
-    set netlist [file join $root build extracted sh_dffr.spice]
-    set layout [file join $root cells sh_dffr sh_dffr.mag]
+    set netlist [file join $root build extracted $cell.spice]
+    set layout [file join $root cells $cell $cell.mag]
     if {![file isfile $netlist] || [file mtime $layout] > [file mtime $netlist]} {
         set here [pwd]
         cd $root
-        set failed [catch {exec signoff extract signoff/shale.toml sh_dffr 2>@1} output]
+        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
         cd $here
         if {$failed || ![file isfile $netlist]} {
-            error "signoff extract signoff/shale.toml sh_dffr wrote no $netlist:\n$output"
+            error "signoff extract signoff/shale.toml $cell wrote no $netlist:\n$output"
         }
     }
     return $netlist
@@ -137,8 +137,8 @@ proc gate_figures {} {
 # transmission gates have an nfet with source and drain at 0 and a pfet with
 # both at VDD, as in the hand count.
 set bench_levels {
-    CLK  {CLKB high D high RESET_B high}
-    CLKB {CLK high D vgnd RESET_B high}
+    CLK  {CLKB high D high RESET_B high SET_B high}
+    CLKB {CLK high D vgnd RESET_B high SET_B high}
 }
 
 # First subcircuit and its ports
@@ -153,7 +153,7 @@ proc subckt_of {path} {
 # run, so the netlists must define subcircuits of different names.
 proc pin_figures {paths} {
     global vdd bench_levels
-    set deck "* CLK and CLKB pin charge of sh_dffr, tt\n"
+    set deck "* CLK and CLKB pin charge of the flip-flops, tt\n"
     append deck ".lib \"[kit_library]\" tt\n.temp 25\n"
     append deck "vpwr vpwr 0 $vdd\nvgnd vgnd 0 0\nvhigh high 0 $vdd\n"
     set names {}
@@ -245,20 +245,20 @@ proc edited_copy {name edit} {
 # kit's models (about 4 s each).
 proc bench_figures {} {
     if {![info exists ::bench_once]} {
-        set ::bench_once [pin_figures [list [extracted_netlist] \
+        set ::bench_once [pin_figures [list [extracted_netlist] [extracted_netlist sh_dffsr] \
             [edited_copy doubled double] [edited_copy gates gates]]]
     }
     return $::bench_once
 }
 
 # Prints the figures and returns whether the ratio lies in the band
-proc compare {pin extracted wire} {
+proc compare {pin extracted wire {cell sh_dffr}} {
     global low high
     set gates [gate_figures]
     set hand [expr {2 * [dict get $gates nfet_ff] + 2 * [dict get $gates pfet_ff] + $wire}]
     set ratio [expr {$extracted / $hand}]
-    puts [format "pincap: %s hand %.3f fF (nfet %.3f, pfet %.3f, wire %.3f), extracted %.3f fF, ratio %.3f" \
-        $pin $hand [dict get $gates nfet_ff] [dict get $gates pfet_ff] $wire $extracted $ratio]
+    puts [format "pincap: %s %s hand %.3f fF (nfet %.3f, pfet %.3f, wire %.3f), extracted %.3f fF, ratio %.3f" \
+        $cell $pin $hand [dict get $gates nfet_ff] [dict get $gates pfet_ff] $wire $extracted $ratio]
     return [list [expr {$ratio >= $low && $ratio <= $high}] [format %.3f $ratio]]
 }
 
@@ -270,14 +270,22 @@ test pincap-1.2 {CLKB of the extracted sh_dffr is within 0.7 to 1.4 of the hand 
     compare CLKB [dict get [lindex [bench_figures] 0] CLKB] [wire_ff [extracted_netlist] CLKB]
 } -match glob -result {1 *}
 
+test pincap-1.3 {CLK of the extracted sh_dffsr is within 0.7 to 1.4 of the hand count} -body {
+    compare CLK [dict get [lindex [bench_figures] 1] CLK] [wire_ff [extracted_netlist sh_dffsr] CLK] sh_dffsr
+} -match glob -result {1 *}
+
+test pincap-1.4 {CLKB of the extracted sh_dffsr is within 0.7 to 1.4 of the hand count} -body {
+    compare CLKB [dict get [lindex [bench_figures] 1] CLKB] [wire_ff [extracted_netlist sh_dffsr] CLKB] sh_dffsr
+} -match glob -result {1 *}
+
 test pincap-2.1 {a netlist with every Cw on CLK doubled falls outside the band} -body {
-    compare CLK [dict get [lindex [bench_figures] 1] CLK] [wire_ff [extracted_netlist] CLK]
+    compare CLK [dict get [lindex [bench_figures] 2] CLK] [wire_ff [extracted_netlist] CLK]
 } -match glob -result {0 *}
 
 # A listed miss (signoff/pending, plan:miss:pincap_extra_gates): the band is
 # set to catch a factor of 2, and two more gates out of four stay inside it.
 test pincap-2.2 {two more nfet gates on CLK stay inside the band} -body {
-    compare CLK [dict get [lindex [bench_figures] 2] CLK] [wire_ff [extracted_netlist] CLK]
+    compare CLK [dict get [lindex [bench_figures] 3] CLK] [wire_ff [extracted_netlist] CLK]
 } -match glob -result {1 *}
 
 test pincap-2.3 {a missing netlist fails before ngspice runs} -body {

@@ -33,8 +33,8 @@ proc matching {run pattern} {
 # Committed cells
 
 test tracks-1.1 {the committed cells match their tables} -body {
-    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl cells/sh_dffr/sh_dffr.tcl
-} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table} {sh_dffr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear}}}
+    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl cells/sh_dffr/sh_dffr.tcl cells/sh_dffsr/sh_dffsr.tcl
+} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table} {sh_dffr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear} {sh_dffsr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear}}}
 
 # Moved wires
 

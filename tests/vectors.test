@@ -401,4 +401,27 @@ test vectors-8.4 {the schematic with a NAND2 slave gate mismatches where reset i
     list $status [expr {[dict get $figures mismatches] > 0}] [lsearch -all -inline -not $lines "mismatch in cycle *"]
 } -result {0 1 {}}
 
+test vectors-8.5 {the sh_dffsr schematic agrees with its model in every judged cycle at tt} -body {
+    set vectors [file join $cases sh_dffsr.vec]
+    lassign [session sh_dffsr [kit_header] [schematic sh_dffsr]] status figures lines
+    list $status [dict get $figures mismatches] $lines [expr {[dict get $figures cycles] == [judged_cycles $vectors]}]
+} -result {0 0 {} 1}
+
+# Set winning instead of reset: SET_B and RESET_B swapped inside the schematic
+set set_wins {
+    "XMNR RESET RESET_B" "XMNR RESET SET_B"
+    "XMPR RESET RESET_B" "XMPR RESET SET_B"
+    "XMNSI SET SET_B" "XMNSI SET RESET_B"
+    "XMPSI SET SET_B" "XMPSI SET RESET_B"
+    "XMNA2 mb RESET_B" "XMNA2 mb SET_B"
+    "XMPA2 mb RESET_B" "XMPA2 mb SET_B"
+    "XMNO3 w SET_B" "XMNO3 w RESET_B"
+    "XMPO3 z SET_B" "XMPO3 z RESET_B"
+}
+
+test vectors-8.6 {the sh_dffsr schematic with set and reset swapped mismatches} -body {
+    lassign [session sh_dffsr [kit_header] [schematic sh_dffsr $set_wins]] status figures lines
+    list $status [expr {[dict get $figures mismatches] > 0}]
+} -result {0 1}
+
 cleanupTests

@@ -1,0 +1,51 @@
+* sh_dffsr: rising-edge D flip-flop, asynchronous set and reset, reset wins, clock phases from the column head
+.SUBCKT sh_dffsr CLK CLKB D Q RESET_B SET_B VGND VNB VPB VPWR
+*.PININFO CLK:I CLKB:I D:I Q:O RESET_B:I SET_B:I VGND:B VNB:B VPB:B VPWR:B
+* local reset and set inverters, two fingers a side
+MMNR RESET RESET_B VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.42 l=0.15
+MMPR RESET RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=2 w=0.42 l=0.15
+MMNSI SET SET_B VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.42 l=0.15
+MMPSI SET SET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=2 w=0.42 l=0.15
+* master transmission gate, open while CLK is low
+MMNT1 D CLKB m VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPT1 D CLK m VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* master forward gate OAI21: mb = !(RESET_B & (m | SET))
+MMNA2 mb RESET_B x VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNA1 x m VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNA3 x SET VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPA2 mb RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPA1 y m VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPA3 mb SET y VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* master feedback, drives m while CLK is high
+MMNF1 m mb mfn VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNF2 mfn CLK VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPF1 m mb mfp VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPF2 mfp CLKB VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* slave transmission gate, open while CLK is high
+MMNT2 mb CLK s VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPT2 mb CLKB s VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* slave forward gate AOI21: sb = !(RESET | (s & SET_B))
+MMNO2 sb RESET VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNO3 sb SET_B w VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNO1 w s VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPO1 z s VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPO3 z SET_B VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPO2 sb RESET z VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* slave feedback, drives s while CLK is low
+MMNS1 s sb sfn VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMNS2 sfn CLKB VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPS1 s sb sfp VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MMPS2 sfp CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* output inverter, Q = !s
+MMNQ Q s VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+* off dummies that close stacks ending on a signal: gate and outer side on the supply
+MDN1 D VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDN11 x VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDN22 Q VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDP1 D VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP11 mb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP16 sb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP20 z VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP22 Q VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+.ENDS sh_dffsr

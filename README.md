@@ -21,6 +21,7 @@ table is routed by `tech/route.py` from a hand placement
 | `sh_tap` | n-well to VPWR, substrate to VGND | 2 sites | drawn |
 | `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column | 10 sites | drawn |
 | `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 19 sites | drawn |
+| `sh_dffsr` | as `sh_dffr` with asynchronous active-low set; reset wins | 26 sites | drawn |
 
 The other flip-flops, the inverters, reg8 and the Liberty views are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
@@ -33,7 +34,7 @@ The other flip-flops, the inverters, reg8 and the Liberty views are not built ye
 `make views` copies the built LEF over the committed one after a layout
 change, and `make mag` redraws each `.mag` from its table. `make test` also
 runs the OpenROAD pin access test (`make pinaccess`, `tests/pinaccess/run.sh`).
-It places the built sh_clkdrv and sh_dffr in every row orientation, has the detailed router find an access point on every signal
+It places the built sh_clkdrv, sh_dffr and sh_dffsr in every row orientation, has the detailed router find an access point on every signal
 pin, and checks that each negative case fails for its reason.
 
 ## Tools
@@ -59,4 +60,4 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `bench/` | ngspice benches that signoff runs at both corners |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | tcltest suites, the OpenROAD rail proof and pin access test, cases and planted faults |
-| `doc/` | slice template, column head, sh_dffr, design review, CI budget |
+| `doc/` | slice template, column head, sh_dffr, sh_dffsr, design review, CI budget |
