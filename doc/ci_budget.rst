@@ -12,21 +12,24 @@ after another, from an empty ``build/``.
 ==============================================  ============  =========
 step                                            time (s)      cores
 ==============================================  ============  =========
-``make all``: LEF and GDS of 2 cells            1.4           2
-``make tests``: tcltest suites (101 tests)      71.4          2
-``make check-tracks``                           0.0           2
-``make pdn``: rail proof and 5 failing cases    1.0           2
-``make pinaccess``: OpenROAD pin access         4.9           2
-``signoff run signoff/shale.toml``              13.8          2
-total                                           92.5
+``make all``: LEF and GDS of 4 cells            2.7           2
+``make tests``: tcltest suites (127 tests)      137.6         2
+``make check-tracks``                           0.3           2
+``make pdn``: rail proof and 5 failing cases    0.9           2
+``make pinaccess``: OpenROAD pin access         16.0          2
+``signoff run signoff/shale.toml``              41.9          2
+total                                           199.4
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
-and on the sh_dffr schematic, and the CK to Q deck, which loads the kit's
-models once for each run.
+and on the sh_dffr and sh_dffsr schematics, the CK to Q deck and the clock
+pin decks, which load the kit's models once for each run, and the router
+runs of ``tests/route.test`` (about 20 s). The signoff run grew with the two
+flip-flops' vector sessions at both corners and the four planted faults.
+The pin access step places both flip-flops in every orientation.
 
-The whole ``.ci/run`` took 94 s under ``taskset -c 0,1`` in a clean clone
-with an empty HOME.
+``make test`` took 189 s inside ``.ci/run`` under ``taskset -c 0,1`` in a
+clean clone with an empty HOME.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults
