@@ -13,7 +13,9 @@ GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
 .PHONY: all views mag test check-tracks tests pdn signoff pending clean
 .DELETE_ON_ERROR:
 
-all: $(LEFS) $(GDSS)
+BLOCK := build/block/shale_block.odb build/block/shale_block.gds
+
+all: $(LEFS) $(GDSS) $(BLOCK)
 
 # views built from the committed .mag files
 define cell_views
@@ -32,6 +34,27 @@ $(foreach c,$(CELLS),$(eval $(call cell_views,$(c))))
 build/lef/shale_site.lef: tech/site_lef.tcl tech/rules.tcl
 	@mkdir -p build/lef
 	tclsh tech/site_lef.tcl $@
+
+# routed block: OpenROAD places and routes it on the committed LEFs, Magic
+# writes its GDS from the DEF and the cell layouts
+build/block/shale_block.odb: block/pnr.tcl block/shale_block.v $(wildcard lef/*.lef)
+	@mkdir -p build/block
+	$(OPENROAD) -exit block/pnr.tcl > build/block/pnr.log 2>&1 || { echo "OpenROAD failed, see build/block/pnr.log"; exit 1; }
+	@test -s $@ || { echo "no block database written, see build/block/pnr.log"; exit 1; }
+
+build/block/shale_block.gds: build/block/shale_block.odb block/gds.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+	$(BATCH) block/gds.tcl > build/block/gds.log 2>&1
+	@test -s $@ || { echo "no block GDS written, see build/block/gds.log"; exit 1; }
+
+.PHONY: block
+block: $(BLOCK)
+
+# figures of the routed block, kept beside it in build/block/report.txt
+.PHONY: block-report
+block-report: block
+	@$(OPENROAD) -no_splash -exit block/report.tcl > build/block/report.txt 2>&1; \
+	status=$$?; cat build/block/report.txt; \
+	if [ $$status -ne 0 ]; then rm -f build/block/report.txt; exit $$status; fi
 
 # copy the built LEF over the committed one after a layout change
 views: $(LEFS)

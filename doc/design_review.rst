@@ -38,15 +38,18 @@ First review
        and a copy with 0.26 um rails that must fail. sh_dffr and sh_dffsr
        draw the same 0.28 um rails from the same rule table, and signoff
        ``lef`` and ``abutment`` pass on them; they are not in the pdn row.
-       Signoff ``routed`` is not built yet.
+       The routed block (``block/``, ``make block``) runs pdngen with met2
+       follow-pins and met4 stripes over rows of sh_tap, sh_clkdrv, sh_dffr
+       and sh_dffsr, and signoff ``routed`` passes on it (DRC and LVS).
    * - R3
      - A stitch's via1 pad on the cell edge reaches into the next row and
        touches a control pin that stops only 0.07 um short of the edge.
      - high
      - Pins stop 0.27 um short of each edge; the stitch pad is 0.32 um
        along the edge and 0.26 um across it, so it reaches 0.13 um over.
-     - Signoff ``abutment`` and ``lef`` on sh_tap and sh_clkdrv (pass).
-       Signoff ``routed`` is not built yet.
+     - Signoff ``abutment`` and ``lef`` on every cell (pass). In the routed
+       block OpenROAD places the flip-flops in adjacent rows, N and FS, at
+       mixed offsets, and signoff ``routed`` finds no DRC violation there.
    * - R4
      - Set or reset only in the clocked feedback reaches the master in one
        clock phase, so Q glitches at each CLK rise while it is held.
@@ -183,8 +186,9 @@ LEF. R13 and R14 were not simulated.
        it. The OpenROAD pin access test (``tests/pinaccess/run.sh``, part of
        ``make test``) passes on the drawn sh_dffr in all four orientations,
        and fails a stand-in copy with met2 on both tracks beside D
-       (``tests/cases/pinaccess``). Signoff ``routed`` comes with
-       ``block/``.
+       (``tests/cases/pinaccess``). In the routed block the detailed router
+       reaches D and Q of all eight flip-flops and signoff ``routed`` passes
+       DRC and LVS.
 
 Review of the corrections
 -------------------------

@@ -28,14 +28,18 @@ The other flip-flops, the inverters, reg8 and the Liberty views are not built ye
 
 ## Commands
 
-    make          # every view of every cell built so far (LEF and GDS in build/)
+    make          # every view of every cell built so far and the routed block (in build/)
     make test     # tcltest suites, track checker, OpenROAD rail proof and pin access, signoff run, pending list
 
 `make views` copies the built LEF over the committed one after a layout
 change, and `make mag` redraws each `.mag` from its table. `make test` also
 runs the OpenROAD pin access test (`make pinaccess`, `tests/pinaccess/run.sh`).
-It places the built sh_clkdrv, sh_dffr and sh_dffsr in every row orientation, has the detailed router find an access point on every signal
-pin, and checks that each negative case fails for its reason.
+It places the built sh_clkdrv, sh_dffr and sh_dffsr in every row
+orientation, has the detailed router find an access point on every signal
+pin, and checks that each negative case fails for its reason. `make block`
+(part of `make`) places and routes a small block of every row cell with
+OpenROAD (`block/pnr.tcl`) and writes its GDS with Magic (`block/gds.tcl`);
+signoff's `routed` check takes the two from `build/block/`.
 
 ## Tools
 
@@ -58,6 +62,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `cells/NAME/` | table, layout, CDL, Verilog |
 | `lef/` | committed LEF, rebuilt and compared in every signoff run |
 | `bench/` | ngspice benches that signoff runs at both corners |
+| `block/` | routed block: netlist, OpenROAD script, Magic GDS script |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | tcltest suites, the OpenROAD rail proof and pin access test, cases and planted faults |
-| `doc/` | slice template, column head, sh_dffr, sh_dffsr, design review, CI budget |
+| `doc/` | slice template, column head, sh_dffr, sh_dffsr, routed block, design review, CI budget |
