@@ -13,12 +13,13 @@ after another, from an empty ``build/``.
 step                                            time (s)      cores
 ==============================================  ============  =========
 ``make all``: LEF and GDS of 4 cells            2.7           2
+``make block``: routed block, OpenROAD, Magic   11.3          2
 ``make tests``: tcltest suites (127 tests)      137.6         2
 ``make check-tracks``                           0.3           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
 ``make pinaccess``: OpenROAD pin access         16.0          2
 ``signoff run signoff/shale.toml``              41.9          2
-total                                           199.4
+total                                           210.7
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
@@ -29,7 +30,10 @@ flip-flops' vector sessions at both corners and the four planted faults.
 The pin access step places both flip-flops in every orientation.
 
 ``make test`` took 189 s inside ``.ci/run`` under ``taskset -c 0,1`` in a
-clean clone with an empty HOME.
+clean clone with an empty HOME before the routed block landed. The block
+line is ``taskset -c 0,1 make block`` from an empty ``build/block/``; the
+block's tests (``tests/block.test``, 12 to 21 s) are not yet in the tests
+line above. The plan's line for the routed block is 3 min.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults
