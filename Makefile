@@ -14,8 +14,10 @@ GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
 .DELETE_ON_ERROR:
 
 BLOCK := build/block/shale_block.odb build/block/shale_block.gds
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(foreach c,$(CORNERS),build/lib/shale_$(c).lib)
 
-all: $(LEFS) $(GDSS) $(BLOCK)
+all: $(LEFS) $(GDSS) $(BLOCK) $(LIBS)
 
 # views built from the committed .mag files
 define cell_views
@@ -56,9 +58,34 @@ block-report: block
 	status=$$?; cat build/block/report.txt; \
 	if [ $$status -ne 0 ]; then rm -f build/block/report.txt; exit $$status; fi
 
+# characterisation on signoff's extracted netlists, then Liberty from its tables
+build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+	@mkdir -p build/char
+	tclsh char/char.tcl > build/char/char.log 2>&1 || { echo "characterisation failed, see build/char/char.log"; exit 1; }
+	tclsh char/constraint.tcl > build/char/constraint.log 2>&1 || { echo "constraint search failed, see build/char/constraint.log"; exit 1; }
+	@touch $@
+
+build/lib/shale_%.lib: build/char/.done char/liberty.tcl $(wildcard lef/*.lef)
+	@mkdir -p build/lib
+	tclsh char/liberty.tcl $* $@
+
+.PHONY: char liberty specify liberty-read
+char: build/char/.done
+liberty: $(LIBS)
+
+# the Verilog models' specify blocks, from the committed tt Liberty
+specify:
+	tclsh char/specify.tcl lib/shale_tt_025C_1v80.lib
+
+# the independent read of the committed Liberty (venv made by .ci/run)
+liberty-read: $(LIBS)
+	build/venv/bin/python -m pytest -q tests/test_liberty.py
+
 # copy the built LEF over the committed one after a layout change
-views: $(LEFS)
+views: $(LEFS) $(LIBS)
 	cp $(LEFS) lef/
+	@mkdir -p lib
+	cp $(LIBS) lib/
 
 # redraw each .mag from its table; the result is the committed source
 mag:
@@ -94,6 +121,7 @@ test: all
 	$(MAKE) --no-print-directory check-tracks || status=1; \
 	$(MAKE) --no-print-directory pdn || status=1; \
 	$(MAKE) --no-print-directory pinaccess || status=1; \
+	$(MAKE) --no-print-directory liberty-read || status=1; \
 	$(SIGNOFF) run signoff/shale.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -14,12 +14,14 @@ step                                            time (s)      cores
 ==============================================  ============  =========
 ``make all``: LEF and GDS of 4 cells            2.7           2
 ``make block``: routed block, OpenROAD, Magic   11.3          2
+``make char``: characterisation, 50 processes   353           2
+``make liberty``: Liberty writer, 2 corners     1             2
 ``make tests``: tcltest suites (127 tests)      137.6         2
 ``make check-tracks``                           0.3           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
 ``make pinaccess``: OpenROAD pin access         16.0          2
 ``signoff run signoff/shale.toml``              41.9          2
-total                                           210.7
+total                                           565
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
@@ -34,6 +36,14 @@ clean clone with an empty HOME before the routed block landed. The block
 line is ``taskset -c 0,1 make block`` from an empty ``build/block/``; the
 block's tests (``tests/block.test``, 12 to 21 s) are not yet in the tests
 line above. The plan's line for the routed block is 3 min.
+
+The characterisation line adds the two drivers' own times on 2 cores,
+106 s for ``char/char.tcl`` (30 ngspice processes, 456 transients) and
+247 s for ``char/constraint.tcl`` (20 processes, 3192 transients), taken
+while other jobs shared the machine, against the plan's 15 minutes. The
+constraint search takes 12.7 transients a value, not the 4 the plan
+assumed. The Liberty read test and the characterisation tests are not yet in
+the tests line. The next clean CI run restates the total.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults

@@ -27,8 +27,10 @@ First review
      - high
      - One ngspice process per cell, corner and table, with sweeps and
        secant searches inside it and iteration limits by count.
-     - Not built yet: characterisation comes with ``char/``. Its time on 2
-       cores goes into the CI budget page then.
+     - ``char/char.tcl`` and ``char/constraint.tcl`` run one ngspice process
+       per cell, corner and table (50 processes), with every sweep and search
+       inside the process, one thread each, from a pool sized by ``nproc``.
+       Their time on 2 cores is on the CI budget page.
    * - R2
      - A 0.26 um met2 rail takes no via2, so pdngen drops every met4 stripe.
      - high
@@ -103,7 +105,9 @@ First review
        flip-flop draws almost nothing from VDD at a clock edge.
      - medium
      - Plant the doubling on sh_clkdrv's CK energy.
-     - Not built yet: it comes with the Liberty of sh_clkdrv.
+     - The planted fault ``liberty_energy_doubled`` doubles the CLK energy of
+       sh_clkdrv for CK in the tt Liberty; signoff ``arcs`` fails it (66 fJ
+       against 34 fJ in ngspice) and so does the Liberty read test.
    * - R10
      - reg8's supply on met3 is never reached by a sky130hd block, which
        connects macros on met4 and met5.
@@ -161,7 +165,13 @@ LEF. R13 and R14 were not simulated.
      - high
      - State setup, hold, recovery and removal where Q is right and CLK to Q
        has grown by at most 10%. The failure edge only bounds the search.
-     - Not built yet: it comes with ``char/``.
+     - ``char/constraint.tcl`` states setup, hold and recovery where Q is
+       right and CLK to Q has grown by 10%, and removal where Q stays within
+       10% of the swing, with the failure edge written beside each value.
+       ``tests/constraint.test`` runs a separate deck at one grid point at the
+       stated setup (9.7% pushout), at the failure edge (Q wrong) and 30%
+       short of it (Q wrong). Signoff ``arcs`` finds the cells working at each
+       stated constraint and disturbed 30% short, at both corners.
    * - R14
      - Nothing limits the skew between CLK and CLKB, so a routed block can
        race through while hold timing passes.
@@ -220,8 +230,9 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        constraint with CLKB early and late by the head's limit, at one grid
        point per corner. Spec rows hold the shift, and the datasheet tells
        users to add it as clock uncertainty.
-     - Not built yet: the zero-skew Liberty and the skew-shift bench come
-       with ``char/``.
+     - The Liberty is characterised with CLK and CLKB switching together and
+       signoff ``arcs`` passes on it at both corners. The skew-shift bench is
+       not built yet.
    * - R17
      - A 30 ps limit on a routed block is the wrong quantity and out of the
        head's reach. A two-stage chain (Q1 wired to D2) raced only with CLKB

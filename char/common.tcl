@@ -1,0 +1,151 @@
+# Shared pieces of the characterisation: corners, netlists, ngspice runs, JSON
+
+namespace eval ::char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # name process vdd temp, as in the specification's corners
+    variable corners {
+        tt_025C_1v80 {process tt vdd 1.8 temp 25}
+        ss_100C_1v60 {process ss vdd 1.6 temp 100}
+    }
+
+    # index grids, ns and pF
+    variable slews {0.01 0.05 0.15 0.4 1.0}
+    variable loads {0.0005 0.002 0.005 0.01 0.02}
+    variable constraint_slews {0.01 0.15 1.0}
+
+    # thresholds, as in the kit's Liberty
+    variable delay_pct 50
+    variable slew_low_pct 20
+    variable slew_high_pct 80
+}
+
+proc ::char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner \"$name\": expected one of [join [dict keys $corners] {, }]"
+    }
+    return [dict get $corners $name]
+}
+
+# The kit's combined models, one section per process
+proc ::char::models {process} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "no kit library at $library"
+    }
+    return ".lib \"$library\" $process"
+}
+
+# signoff's extraction of a cell, made when it is missing or older than the layout
+proc ::char::netlist {cell} {
+    variable root
+    set netlist [file join $root build extracted $cell.spice]
+    set layout [file join $root cells $cell $cell.mag]
+    if {![file isfile $layout]} {
+        error "no layout for $cell at cells/$cell/$cell.mag"
+    }
+    if {![file isfile $netlist] || [file mtime $layout] > [file mtime $netlist]} {
+        set here [pwd]
+        cd $root
+        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
+        cd $here
+        if {$failed || ![file isfile $netlist]} {
+            error "signoff extract signoff/shale.toml $cell wrote no netlist:\n$output"
+        }
+    }
+    return $netlist
+}
+
+# Ports of the first subcircuit of a netlist, in order
+proc ::char::ports {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
+        error "no subcircuit in $netlist"
+    }
+    return $ports
+}
+
+# Runs one deck with one thread in its own folder; returns the "name = value"
+# lines as a dict. Any error or warning line fails the run, since ngspice
+# drops some unreadable lines with only a warning.
+proc ::char::run {folder deck} {
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>@1} message]
+    cd $here
+    set channel [open [file join $folder ngspice.log]]
+    set output [read $channel]
+    close $channel
+    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)\m(error|warning)\M}]
+    if {$failed || [llength $complaints]} {
+        error "ngspice failed in $folder:\n[join [lrange $complaints 0 9] \n]"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set figures [string tolower $name] $value
+        }
+    }
+    return $figures
+}
+
+# Minimal JSON writer for dicts, lists of numbers and nested lists
+proc ::char::json {value {kind auto}} {
+    switch -- $kind {
+        string { return "\"[string map {\\ \\\\ \" \\\"} $value]\"" }
+        number {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+            return $value
+        }
+    }
+    error "use ::char::json_object or ::char::json_list for structures"
+}
+
+proc ::char::json_numbers {values} {
+    return "\[[join [lmap v $values {::char::json $v number}] {, }]\]"
+}
+
+proc ::char::json_table {rows} {
+    return "\[[join [lmap row $rows {::char::json_numbers $row}] {, }]\]"
+}
+
+# fields: list of {key kind value}, kind string | number | numbers | table | raw
+proc ::char::json_object {fields} {
+    set parts {}
+    foreach field $fields {
+        lassign $field key kind value
+        switch -- $kind {
+            string  { set text [json $value string] }
+            number  { set text [json $value number] }
+            numbers { set text [json_numbers $value] }
+            table   { set text [json_table $value] }
+            raw     { set text $value }
+            default { error "unknown JSON kind $kind" }
+        }
+        lappend parts "[json $key string]: $text"
+    }
+    return "\{[join $parts {, }]\}"
+}
+
+proc ::char::write_json {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}

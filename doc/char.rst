@@ -1,0 +1,122 @@
+Characterisation and Liberty
+============================
+
+The Liberty files ``lib/shale_tt_025C_1v80.lib`` and
+``lib/shale_ss_100C_1v60.lib`` describe sh_clkdrv, sh_dffr and sh_dffsr on
+the netlists that ``signoff extract`` writes, which are the netlists that
+signoff simulates again in its ``arcs`` check. ``make char`` measures,
+``make liberty`` writes ``build/lib/``, and ``make views`` copies the result
+over the committed files, which signoff's ``rebuilt`` check compares with a
+fresh build in every run.
+
+Flow
+----
+
+=========================  ====================================================
+step                       what it does
+=========================  ====================================================
+``char/char.tcl``          delay and slew tables, pin capacitance, leakage and
+                           internal energy; 30 ngspice processes
+``char/constraint.tcl``    setup, hold, recovery and removal; 20 processes
+``char/liberty.tcl``       one library per corner from ``build/char/*.json``
+``char/specify.tcl``       the ``specify`` blocks of the Verilog models, from
+                           the tt library
+``tests/test_liberty.py``  reads both libraries with liberty-parser and
+                           compares every table with ``build/char/``
+=========================  ====================================================
+
+Loading the kit's models takes about 5 s, so each process runs one whole
+table (a cell, a corner and a kind) in ngspice's control language, with one
+thread, in its own folder under ``build/char/run/``, and a pool of ``nproc``
+workers runs the processes. Thresholds and the input ramp follow the kit's
+own Liberty: delay at 50%, slew from 20% to 80%, and a straight ramp whose
+20 to 80% time is the table's slew.
+
+CLK and CLKB switch together in every measurement, CLKB the exact
+complement of CLK, as the head drives them and as signoff simulates them
+(``legal = "CLK ^ CLKB"``). CLKB is an input with ``clock : true`` and a
+capacitance but no arcs of its own. The effect of skew between the two comes
+with the skew-shift bench, which is not built yet (R16).
+
+Tables
+------
+
+Delays and slews are 5 by 5 over input slew (0.01, 0.05, 0.15, 0.4 and
+1.0 ns) and load (0.5, 2, 5, 10 and 20 fF). CLK to Q, RESET_B to Q (clear),
+SET_B to Q (preset, sh_dffsr) and CK to CLK and CLKB (the head) are measured.
+Clear and preset take the slower of CLK low and CLK high at each point.
+
+Constraints are 3 by 3 over data slew and clock slew (0.01, 0.15 and
+1.0 ns), with 2 fF on Q. Each value is the offset between the 50% points of
+the pin and of CLK rising, signed so that a larger value is safer. Setup,
+hold and recovery are stated at the smallest offset where Q ends right and
+CLK to Q has grown by at most 10% over its settled value (R13); removal,
+which has no CLK to Q, where Q stays within 10% of the swing of its cleared
+or preset level. The search starts from the neighbouring grid point's answer,
+takes secant and Newton steps to 1 ps for the 10% point and then steps and
+bisects to 1 ps for the capture-failure edge, which bounds it and is written
+beside each value. Each stage stops after 20 trials, and a table whose
+brackets are still open fails.
+
+Pin capacitance is the charge a full ramp draws, divided by VDD, with CLK and
+CLKB each measured while the other is held. Leakage is read from an
+operating point in four states of each flip-flop (Q = 0 and 1, CLK low and
+high) and two of the head. Internal energy is the supply charge times VDD,
+less leakage and the load's C V², for each CLK edge, each D edge in each
+clock phase, and for the head each CK edge.
+
+Figures
+-------
+
+sh_dffr, CLK to Q rise at tt_025C_1v80 (ps; rows CLK slew, columns load),
+from ``make char``:
+
+=========  ======  ======  ======  ======  ======
+slew (ns)  0.5 fF  2 fF    5 fF    10 fF   20 fF
+=========  ======  ======  ======  ======  ======
+0.01       160.0   189.1   238.5   312.4   453.3
+0.15       212.8   241.8   291.1   365.1   506.0
+1.0        400.3   431.8   482.5   557.6   698.8
+=========  ======  ======  ======  ======  ======
+
+sh_dffr, setup of D rising at tt_025C_1v80 (ps; rows data slew, columns
+clock slew, the capture-failure edge in brackets):
+
+=========  =============  =============  =============
+slew (ns)  0.01           0.15           1.0
+=========  =============  =============  =============
+0.01       124.4 (76.8)   130.4 (117.5)  344.9 (326.2)
+0.15       169.4 (123.5)  176.6 (159.9)  399.7 (379.6)
+1.0        391.2 (278.5)  378.3 (293.4)  792.8 (762.7)
+=========  =============  =============  =============
+
+Setup for D falling plus hold for D rising comes out negative with slow
+clocks (down to -124 ps at tt): the clock-gated feedback switches on during
+a slow clock ramp and favours the level the latch already holds. A separate
+deck gave the same.
+
+Checks
+------
+
+signoff ``liberty``, ``arcs`` and ``logic`` pass on both libraries (``signoff
+run signoff/shale.toml``): OpenSTA and Yosys read them, every delay and slew
+table agrees with a fresh ngspice run at its grid point within 5% or 2 ps,
+the cells work at each stated constraint and are disturbed 30% short of it,
+and capacitance, leakage and energy agree within a factor of 1.35.
+``tests/char.test`` compares CLK to Q of sh_dffr with a hand-written deck
+(within 2%), the clock pin capacitances with the flip-flop pages' hand counts
+and the head's edge energy with a hand-written deck. ``tests/constraint.test``
+repeats one grid point in a separate deck. ``tests/test_liberty.py`` reads the
+libraries apart from the Tcl writer and compares every table value with the
+measurements, and the CLK and CLKB capacitance with the hand counts.
+
+The head's CK edge energy is written on both CLK and CLKB, because signoff's
+``arcs`` compares each output's energy with the whole edge; OpenSTA then
+counts the head twice in a power report. The pending list keeps that as a
+tool row.
+
+Run time on 2 cores (``taskset -c 0,1``): 106 s for ``char/char.tcl`` (30
+processes, 456 transients) and 247 s for ``char/constraint.tcl`` (20
+processes, 3192 transients, 12.7 a constraint value, about three times the
+plan's estimate of 4). On the machine's 8 cores ``make char`` took 111 s.
+Other jobs ran at the same time as the 2-core runs, so those times are high.

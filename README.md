@@ -23,16 +23,19 @@ table is routed by `tech/route.py` from a hand placement
 | `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 19 sites | drawn |
 | `sh_dffsr` | as `sh_dffr` with asynchronous active-low set; reset wins | 26 sites | drawn |
 
-The other flip-flops, the inverters, reg8 and the Liberty views are not built yet;
+Liberty at tt_025C_1v80 and ss_100C_1v60 for sh_clkdrv, sh_dffr and sh_dffsr
+is in `lib/`, characterised by `char/` (doc/char.rst). The other flip-flops,
+the inverters and reg8 are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
 
 ## Commands
 
-    make          # every view of every cell built so far and the routed block (in build/)
-    make test     # tcltest suites, track checker, OpenROAD rail proof and pin access, signoff run, pending list
+    make          # every view of every cell, the Liberty and the routed block (in build/)
+    make test     # tcltest suites, track checker, OpenROAD rail proof and pin access, Liberty read, signoff run, pending list
 
-`make views` copies the built LEF over the committed one after a layout
-change, and `make mag` redraws each `.mag` from its table. `make test` also
+`make views` copies the built LEF and Liberty over the committed ones after a
+change, `make specify` rewrites the models' specify blocks from the tt
+Liberty, and `make mag` redraws each `.mag` from its table. `make test` also
 runs the OpenROAD pin access test (`make pinaccess`, `tests/pinaccess/run.sh`).
 It places the built sh_clkdrv, sh_dffr and sh_dffsr in every row
 orientation, has the detailed router find an access point on every signal
@@ -44,7 +47,8 @@ signoff's `routed` check takes the two from `build/block/`.
 ## Tools
 
 The project needs Magic, Netgen, ngspice, OpenROAD, tclsh with tcltest,
-Python 3 (for the router, no packages), and
+Python 3 (the router, and a venv with liberty-parser and pytest for the Liberty
+read, which `.ci/run` installs), and
 `signoff`, the sign-off command of this machine. `make test` runs
 `signoff run signoff/shale.toml` whole. Its last line decides: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
@@ -61,8 +65,10 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `tech/` | rule table, drawing library, router, track checker, Magic batch scripts |
 | `cells/NAME/` | table, layout, CDL, Verilog |
 | `lef/` | committed LEF, rebuilt and compared in every signoff run |
+| `char/` | characterisation drivers, Liberty and specify writers |
+| `lib/` | committed Liberty, rebuilt and compared in every signoff run |
 | `bench/` | ngspice benches that signoff runs at both corners |
 | `block/` | routed block: netlist, OpenROAD script, Magic GDS script |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | tcltest suites, the OpenROAD rail proof and pin access test, cases and planted faults |
-| `doc/` | slice template, column head, sh_dffr, sh_dffsr, routed block, design review, CI budget |
+| `doc/` | slice template, column head, sh_dffr, sh_dffsr, characterisation, routed block, design review, CI budget |
