@@ -97,8 +97,8 @@ First review
        switches, which puts a correct design at the edge of the CV² band.
      - medium
      - Gate capacitance is charge over swing, measured per device size.
-     - ``tests/column_load.test`` counts the head's column load by hand
-       from charge-based gate capacitance and compares it with a
+     - ``tests/column_load.test`` counts the head's column load from
+       charge-based gate capacitance and compares it with a
        simulation. The energy cross-check is not built yet.
    * - R9
      - A doubled flip-flop clock energy in Liberty is not caught, since the

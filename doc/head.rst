@@ -52,7 +52,7 @@ gates of one flip-flop on each phase (two nfet and two pfet gates of
 0.42 x 0.15 um) and 3.40 um of met1 line with its stubs, taken as 0.375 fF
 and 3.0 ohm (0.3 fF and 2.4 ohm at the old 2.72 um pitch, scaled with the
 length). That column takes 18.6 fF per phase at tt, measured as the charge
-through the head's output over a full edge. Counted by hand from the
+through the head's output over a full edge. Counted from the
 charge-based gate capacitance of the design review (R8), it is
 8 x (2 x 0.43 + 2 x 0.33 + 0.375) = 15.16 fF. In ``make test`` the column
 load test (``tests/column_load.test``) drives the same eight slices from an

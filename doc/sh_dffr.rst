@@ -113,8 +113,9 @@ there (vectors-8.4).
 Layout
 ------
 
-The table ``cells/sh_dffr/sh_dffr.tcl`` places the devices by hand and was
-routed by ``tech/route.py`` from ``cells/sh_dffr/sh_dffr.route.json``; the
+The placement ``cells/sh_dffr/sh_dffr.route.json`` lists the devices by row
+and column, and ``tech/route.py`` routes it into the table
+``cells/sh_dffr/sh_dffr.tcl``; the
 .mag is drawn from the table by ``tech/draw.tcl`` (``make mag``). The
 router keeps every wire on the template's tracks, keeps the control columns
 and the D and Q keep-outs free, and accepts a route only with no spacing

@@ -98,7 +98,7 @@ Layout
 ------
 
 The table ``cells/sh_dffsr/sh_dffsr.tcl`` was routed by ``tech/route.py``
-from the hand placement in ``cells/sh_dffsr/sh_dffsr.route.json``, like
+from the placement in ``cells/sh_dffsr/sh_dffsr.route.json``, like
 ``sh_dffr``'s, on the same control columns and data tracks. The cell is 26
 sites wide (11.96 by 3.40 um):
 

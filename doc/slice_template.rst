@@ -88,7 +88,7 @@ track 10   3.40        VPWR rail and li1 strip
 Diffusion keeps 0.315 um from every cell edge. Magic grows nsdm and psdm
 0.125 um around diffusion, so the implants of two neighbours meet exactly
 0.38 um apart, the implant spacing rule, whichever way the cells abut or
-flip. No implant is drawn by hand. The p row is limited to 0.725 um because
+flip. No implant is drawn as its own shape. The p row is limited to 0.725 um because
 a gate contact on pc.p must keep 0.11 um from the p implant (licon.9), which
 Magic checks as 0.235 um to p diffusion. A poly contact therefore never sits
 inside the p implant. The n row is limited to 0.94 um because n diffusion

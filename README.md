@@ -1,7 +1,8 @@
 # shale-slice
 
 Standard cells and an 8-bit pitch-matched register macro (reg8) for SKY130,
-drawn by hand in Magic, for the lowest switching energy per clock at 1.8 V.
+drawn in Magic from placement tables, for the lowest switching energy per
+clock at 1.8 V.
 A bit slice of reg8 holds one static master-slave flip-flop that takes both
 clock phases from a head cell at the top of the column, so no bit carries its
 own clock inverters. We measure it against the same RTL synthesised to
@@ -10,9 +11,10 @@ own clock inverters. We measure it against the same RTL synthesised to
 Every cell is drawn on one slice template (`doc/slice_template.rst`), from a
 table that lists its rows, devices, contacts and wires by track
 (`cells/NAME/NAME.tcl`). The committed `.mag` is the layout source; the CDL
-and Verilog are written by hand, and the LEF is written by Magic. A flip-flop's
-table is routed by `tech/route.py` from a hand placement
-(`cells/NAME/NAME.route.json`) and says so in its first line.
+and Verilog are written apart from the layout, and the LEF is written by
+Magic. A flip-flop's table is routed by `tech/route.py` from a placement that
+lists its devices by row and column (`cells/NAME/NAME.route.json`), and says
+so in its first line.
 
 ## Cells
 
@@ -24,7 +26,7 @@ table is routed by `tech/route.py` from a hand placement
 | `sh_dffsr` | as `sh_dffr` with asynchronous active-low set; reset wins | 26 sites | drawn |
 
 Liberty at tt_025C_1v80 and ss_100C_1v60 for sh_clkdrv, sh_dffr and sh_dffsr
-is in `lib/`, characterised by `char/` (doc/char.rst). The other flip-flops,
+is in `lib/`, characterised by `char/` (the Characterisation page). The other flip-flops,
 the inverters and reg8 are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
 
