@@ -16,12 +16,13 @@ step                                            time (s)      cores
 ``make block``: routed block, OpenROAD, Magic   11.3          2
 ``make char``: characterisation, 50 processes   353           2
 ``make liberty``: Liberty writer, 2 corners     1             2
+skew-shift and race benches, both corners       190           2
 ``make tests``: tcltest suites (127 tests)      137.6         2
 ``make check-tracks``                           0.3           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
 ``make pinaccess``: OpenROAD pin access         16.0          2
 ``signoff run signoff/shale.toml``              41.9          2
-total                                           565
+total                                           755
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
@@ -43,7 +44,11 @@ The characterisation line adds the two drivers' own times on 2 cores,
 while other jobs shared the machine, against the plan's 15 minutes. The
 constraint search takes 12.7 transients a value, not the 4 the plan
 assumed. The Liberty read test and the characterisation tests are not yet in
-the tests line. The next clean CI run restates the total.
+the tests line. The skew-shift and race-margin benches run inside the signoff run; the
+line is their own time per corner under ``signoff sim`` on 2 cores (about
+40 s and 52 s a corner, with other jobs on the machine), against the plan's
+2 minutes. The last clean CI run before the benches landed took 821 s for
+``make test`` on 2 cores, with other jobs sharing the machine.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults

@@ -231,8 +231,12 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        point per corner. Spec rows hold the shift, and the datasheet tells
        users to add it as clock uncertainty.
      - The Liberty is characterised with CLK and CLKB switching together and
-       signoff ``arcs`` passes on it at both corners. The skew-shift bench is
-       not built yet.
+       signoff ``arcs`` passes on it at both corners. The skew-shift bench
+       (``bench/skew.tcl``, signoff bench ``skew``) moves CLKB 30 ps early
+       and late at one grid point per corner: CLK to Q moves by at most
+       14.7 ps, setup by 27.4 ps and hold by 31.0 ps (tt), held by the spec
+       rows ``dff_skew_shift_*``. The flip-flop pages tell block users to add
+       the shift as clock uncertainty.
    * - R17
      - A 30 ps limit on a routed block is the wrong quantity and out of the
        head's reach. A two-stage chain (Q1 wired to D2) raced only with CLKB
@@ -245,10 +249,13 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
      - A race-margin bench sweeps the skew on the chain at tt and ss, and
        the routed limit is half the smaller margin. 30 ps stays as the limit
        on reg8's own column. The head is resized before the 16-bit tiling.
-     - Not built yet: the race-margin bench comes with ``char/`` and the
-       skew check on a routed block with ``block/``. The head holds its own
-       8-slice column to the 30 ps limit at tt and ss (``clkdrv_column``
-       rows).
+     - The race-margin bench (``bench/race.tcl``, signoff bench
+       ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 359 ps late at
+       tt and 600 ps at ss, and did not fail within 1 ns early. The routed
+       limit is half the smaller margin, 175 ps, held by the spec row
+       ``dffr_race_margin`` (at least 350 ps). The skew check on the routed
+       block is not built yet. The head holds its own 8-slice column to the
+       30 ps limit at tt and ss (``clkdrv_column`` rows).
    * - R18
      - The CI budget lines summed to 62 min rather than 57, over the 60 min
        limit before installs and views, and had no line for the skew runs.

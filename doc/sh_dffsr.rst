@@ -191,3 +191,22 @@ mismatches (vectors-8.6).
 The Verilog model has a second process for releasing reset while set is
 still asserted: the flip-flop then goes to 1 at once, which an edge list of
 CLK, RESET_B and SET_B alone would miss.
+
+Clock skew
+----------
+
+The Liberty assumes CLK and CLKB switch together. In a block they are two
+nets, and their skew moves the flip-flop's timing. The signoff bench ``skew``
+(``bench/skew.tcl``) moves CLKB 30 ps early and late at 0.15 ns slews and
+2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.7 ps at tt and
+13.7 ps at ss, setup by 27.4 and 26.5 ps and hold by 31.0 and 30.2 ps. A block
+that keeps CLK and CLKB within 30 ps of each other at every flip-flop should
+add these shifts to its clock uncertainty (setup and hold checks). Faster
+clock edges give larger shifts than this one grid point shows.
+
+Two sh_dffr with Q1 driving D2 (the signoff bench ``race_sh_dffr``) still
+work with CLKB 359 ps late at tt and 600 ps at ss, and did not fail with CLKB
+up to 1 ns early. A routed block is held to half the smaller margin: CLK and
+CLKB must arrive within 175 ps of each other at every flip-flop. The chain
+is measured with sh_dffr only; sh_dffsr's own margin is not measured. The
+check of the limit on a routed block is not built yet.
