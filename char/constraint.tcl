@@ -12,7 +12,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 #   removal  x = t(release) - t(CLK)  RESET_B or SET_B rises after the clock
 # Setup, hold and recovery are stated at the least x where Q ends right and
 # CLK to Q (CLK at 50% to Q's last 50% crossing, 2 fF on Q) is at most 10%
-# over its settled value, taken with the data 0.5 ns clear of the clock ramp
+# over its settled value, taken with the data 1.5 ns clear of the clock ramp
 # or never moving. Setup and recovery capture the new level, hold the old D.
 # Removal is stated at the least x where the clock edge is ignored: Q stays
 # within 10% of VDD of its asserted level from the clock ramp to the end of
@@ -330,7 +330,10 @@ while n < npoints
   let rc = ramp_c[jj]
   let rd = ramp_d[ii]
 }
-    # far side: 0.5 ns clear before the clock ramp, or after the window's end
+    # far side: 1.5 ns clear before the clock ramp, or after the window's end.
+    # At 0.5 ns the master of sh_dffsr at ss was still settling, and its setup
+    # for D falling came out up to 96 ps short; 1 ns and 1.5 ns differ by
+    # less than 6 ps.
     if {[dict get $::constraint::kinds $kind sigma] < 0} {
         append text "  let xfar = rd/2 + rc/2 + margin\n"
     } else {
@@ -647,7 +650,7 @@ proc ::constraint::deck {cell corner name {points ""} {edges ""}} {
     # timing: no data or clock edge before t_ready, the hold's D moved to
     # the value to capture at prep_t, Q watched for 2 ns past the clock ramp,
     # which keeps every window within 8 ns
-    append deck "let qwin = 2n\nlet margin = 0.5n\nlet t_ready = $ready\n"
+    append deck "let qwin = 2n\nlet margin = 1.5n\nlet t_ready = $ready\n"
     append deck "let prep_t = 1.7n\nlet prep_r = 20p\n"
     # least badness a secant may use: pushout below 0.2% and excursions below
     # 2% of VDD (coupling from the release) carry no slope

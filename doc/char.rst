@@ -52,7 +52,10 @@ the pin and of CLK rising, signed so that a larger value is safer. Setup,
 hold and recovery are stated at the smallest offset where Q ends right and
 CLK to Q has grown by at most 10% over its settled value (R13); removal,
 which has no CLK to Q, where Q stays within 10% of the swing of its cleared
-or preset level. The search starts from the neighbouring grid point's answer,
+or preset level. The settled CLK to Q is taken with the data 1.5 ns clear of
+the clock ramp: at 0.5 ns the master of sh_dffsr at ss was still settling,
+and its setup for D falling came out up to 96 ps short (the skew-shift bench
+showed the gap first). The search starts from the neighbouring grid point's answer,
 takes secant and Newton steps to 1 ps for the 10% point and then steps and
 bisects to 1 ps for the capture-failure edge, which bounds it and is written
 beside each value. Each stage stops after 20 trials, and a table whose
@@ -85,9 +88,9 @@ clock slew, the capture-failure edge in brackets):
 =========  =============  =============  =============
 slew (ns)  0.01           0.15           1.0
 =========  =============  =============  =============
-0.01       124.4 (76.8)   130.4 (117.5)  344.9 (326.2)
-0.15       169.4 (123.5)  176.6 (159.9)  399.7 (379.6)
-1.0        391.2 (278.5)  378.3 (293.4)  792.8 (762.7)
+0.01       124.1 (76.7)   130.2 (117.5)  344.9 (326.1)
+0.15       169.6 (123.6)  176.7 (160.0)  399.7 (380.2)
+1.0        390.8 (278.7)  378.3 (293.7)  792.8 (762.8)
 =========  =============  =============  =============
 
 Setup for D falling plus hold for D rising comes out negative with slow
@@ -117,6 +120,7 @@ tool row.
 
 Run time on 2 cores (``taskset -c 0,1``): 106 s for ``char/char.tcl`` (30
 processes, 456 transients) and 247 s for ``char/constraint.tcl`` (20
-processes, 3192 transients, 12.7 a constraint value, about three times the
+processes, 3192 transients before the settling margin grew to 1.5 ns and
+3234 after, 12.8 a constraint value, about three times the
 plan's estimate of 4). On the machine's 8 cores ``make char`` took 111 s.
 Other jobs ran at the same time as the 2-core runs, so those times are high.

@@ -40,15 +40,18 @@ line above. The plan's line for the routed block is 3 min.
 
 The characterisation line adds the two drivers' own times on 2 cores,
 106 s for ``char/char.tcl`` (30 ngspice processes, 456 transients) and
-247 s for ``char/constraint.tcl`` (20 processes, 3192 transients), taken
+247 s for ``char/constraint.tcl`` (20 processes, 3192 transients, before the
+settling margin grew from 0.5 to 1.5 ns; 3234 after), taken
 while other jobs shared the machine, against the plan's 15 minutes. The
-constraint search takes 12.7 transients a value, not the 4 the plan
+constraint search takes 12.7 to 12.8 transients a value, not the 4 the plan
 assumed. The Liberty read test and the characterisation tests are not yet in
 the tests line. The skew-shift and race-margin benches run inside the signoff run; the
 line is their own time per corner under ``signoff sim`` on 2 cores (about
 40 s and 52 s a corner, with other jobs on the machine), against the plan's
-2 minutes. The last clean CI run before the benches landed took 821 s for
-``make test`` on 2 cores, with other jobs sharing the machine.
+2 minutes. With the benches, ``make test`` took 704 s inside ``.ci/run``
+on 2 cores in a clean clone (``taskset -c 0,1``, an empty HOME), well inside
+the 60 minutes; the lines above add up to more because several were taken
+while other jobs shared the machine.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults

@@ -348,16 +348,16 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.2277000000, 0.1950000000, 0.4225000000", \
-                        "0.2716000000, 0.2409000000, 0.4680000000", \
-                        "0.6106000000, 0.5817000000, 0.8593000000");
+                    values ("0.2271000000, 0.1955000000, 0.4226000000", \
+                        "0.2709000000, 0.2399000000, 0.4680000000", \
+                        "0.6094000000, 0.5810000000, 0.8597000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.2104000000, 0.1608000000, 0.3384000000", \
-                        "0.2633000000, 0.2161000000, 0.4075000000", \
-                        "0.6524000000, 0.6003000000, 0.8923000000");
+                    values ("0.2111000000, 0.1616000000, 0.3387000000", \
+                        "0.2646000000, 0.2166000000, 0.4082000000", \
+                        "0.6537000000, 0.6006000000, 0.8927000000");
                 }
             }
             timing () {
@@ -392,9 +392,9 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1130000000, 0.0540000000, -0.0940000000", \
-                        "0.1623000000, 0.1062000000, -0.0413000000", \
-                        "0.5328000000, 0.4605000000, 0.2455000000");
+                    values ("0.1116000000, 0.0531000000, -0.0942000000", \
+                        "0.1611000000, 0.1055000000, -0.0414000000", \
+                        "0.5305000000, 0.4595000000, 0.2454000000");
                 }
             }
             timing () {
@@ -611,16 +611,16 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.2759000000, 0.2405000000, 0.4723000000", \
-                        "0.3167000000, 0.2818000000, 0.5132000000", \
-                        "0.6766000000, 0.6513000000, 0.9002000000");
+                    values ("0.2758000000, 0.2400000000, 0.4723000000", \
+                        "0.3159000000, 0.2812000000, 0.5131000000", \
+                        "0.6757000000, 0.6505000000, 0.9002000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.4175000000, 0.4095000000, 0.3899000000", \
-                        "0.4623000000, 0.4548000000, 0.4573000000", \
-                        "0.7768000000, 0.7715000000, 0.9208000000");
+                    values ("0.5135000000, 0.4493000000, 0.3905000000", \
+                        "0.5592000000, 0.4945000000, 0.4575000000", \
+                        "0.8629000000, 0.8092000000, 0.9216000000");
                 }
             }
             timing () {
@@ -655,9 +655,9 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1422000000, 0.0948000000, -0.0727000000", \
-                        "0.1848000000, 0.1348000000, -0.0202000000", \
-                        "0.5482000000, 0.4797000000, 0.2759000000");
+                    values ("0.1425000000, 0.0952000000, -0.0727000000", \
+                        "0.1855000000, 0.1351000000, -0.0202000000", \
+                        "0.5495000000, 0.4802000000, 0.2759000000");
                 }
             }
             timing () {
@@ -685,9 +685,9 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.3749000000, 0.3504000000, 0.0535000000", \
-                        "0.4219000000, 0.3970000000, 0.1063000000", \
-                        "0.5403000000, 0.5121000000, 0.2317000000");
+                    values ("0.4401000000, 0.3757000000, 0.0544000000", \
+                        "0.4871000000, 0.4224000000, 0.1074000000", \
+                        "0.6034000000, 0.5367000000, 0.2328000000");
                 }
             }
             timing () {

@@ -348,16 +348,16 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1244000000, 0.1304000000, 0.3449000000", \
-                        "0.1694000000, 0.1766000000, 0.3997000000", \
-                        "0.3912000000, 0.3783000000, 0.7928000000");
+                    values ("0.1241000000, 0.1302000000, 0.3449000000", \
+                        "0.1696000000, 0.1767000000, 0.3997000000", \
+                        "0.3908000000, 0.3783000000, 0.7928000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1494000000, 0.1094000000, 0.1880000000", \
-                        "0.2008000000, 0.1639000000, 0.2692000000", \
-                        "0.5312000000, 0.4574000000, 0.7819000000");
+                    values ("0.1496000000, 0.1093000000, 0.1879000000", \
+                        "0.2010000000, 0.1640000000, 0.2693000000", \
+                        "0.5314000000, 0.4572000000, 0.7817000000");
                 }
             }
             timing () {
@@ -392,9 +392,9 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.0536000000, 0.0135000000, 0.0093000000", \
-                        "0.1020000000, 0.0614000000, 0.0536000000", \
-                        "0.4941000000, 0.3476000000, 0.2646000000");
+                    values ("0.0534000000, 0.0133000000, 0.0093000000", \
+                        "0.1018000000, 0.0613000000, 0.0536000000", \
+                        "0.4932000000, 0.3471000000, 0.2647000000");
                 }
             }
             timing () {
@@ -611,16 +611,16 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1525000000, 0.1500000000, 0.3833000000", \
-                        "0.1943000000, 0.1954000000, 0.4323000000", \
-                        "0.4619000000, 0.4435000000, 0.8221000000");
+                    values ("0.1524000000, 0.1500000000, 0.3833000000", \
+                        "0.1939000000, 0.1955000000, 0.4331000000", \
+                        "0.4615000000, 0.4435000000, 0.8222000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.3495000000, 0.2976000000, 0.2297000000", \
-                        "0.3915000000, 0.3391000000, 0.3097000000", \
-                        "0.6751000000, 0.6177000000, 0.7995000000");
+                    values ("0.3706000000, 0.3034000000, 0.2307000000", \
+                        "0.4120000000, 0.3443000000, 0.3094000000", \
+                        "0.6988000000, 0.6256000000, 0.8000000000");
                 }
             }
             timing () {
@@ -655,9 +655,9 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.0702000000, 0.0314000000, 0.0286000000", \
-                        "0.1148000000, 0.0774000000, 0.0733000000", \
-                        "0.5088000000, 0.3638000000, 0.2919000000");
+                    values ("0.0705000000, 0.0314000000, 0.0289000000", \
+                        "0.1147000000, 0.0777000000, 0.0733000000", \
+                        "0.5090000000, 0.3638000000, 0.2918000000");
                 }
             }
             timing () {
@@ -685,9 +685,9 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.3099000000, 0.2530000000, 0.0013000000", \
-                        "0.3379000000, 0.2806000000, 0.0324000000", \
-                        "0.3535000000, 0.2950000000, 0.0531000000");
+                    values ("0.3236000000, 0.2569000000, 0.0018000000", \
+                        "0.3517000000, 0.2846000000, 0.0327000000", \
+                        "0.3654000000, 0.2987000000, 0.0534000000");
                 }
             }
             timing () {
