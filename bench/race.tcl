@@ -37,18 +37,6 @@ namespace eval ::race {
     }
 }
 
-# Port order of one subcircuit, continuation lines joined
-proc ::race::ports {text cell} {
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $tokens 0]] eq ".subckt" && [lindex $tokens 1] eq $cell} {
-            return [lsearch -all -inline -not [lrange $tokens 2 end] *=*]
-        }
-    }
-    error "no .subckt $cell in the netlist"
-}
-
 proc ::race::instance {name ports d q} {
     variable cell
     variable nodes
@@ -320,9 +308,7 @@ proc ::race::main {arguments} {
     if {![file isfile $netlist]} {
         error "no netlist at $netlist"
     }
-    set channel [open $netlist]
-    set ports [ports [read $channel] $cell]
-    close $channel
+    set ports [::char::ports $netlist $cell]
 
     set figures [::char::run $folder [deck $header_lines $netlist $ports $vdd]]
     set result [pick $figures]

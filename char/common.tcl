@@ -61,15 +61,26 @@ proc ::char::netlist {cell} {
     return $netlist
 }
 
-# Ports of the first subcircuit of a netlist, in order
-proc ::char::ports {netlist} {
+# Ports of a subcircuit of a netlist, in order: the first one, or the one
+# named. Continuation lines are joined and parameters dropped.
+proc ::char::ports {netlist {cell ""}} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
-    if {![regexp -nocase -line {^\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $tokens 0]] ne ".subckt"} {
+            continue
+        }
+        if {$cell eq "" || [lindex $tokens 1] eq $cell} {
+            return [lsearch -all -inline -not [lrange $tokens 2 end] *=*]
+        }
+    }
+    if {$cell eq ""} {
         error "no subcircuit in $netlist"
     }
-    return $ports
+    error "no .subckt $cell in $netlist"
 }
 
 # Runs one deck with one thread in its own folder; returns the "name = value"

@@ -3,6 +3,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char common.tcl]
 set scratch [makeDirectory pincap_cases]
 set env(OMP_NUM_THREADS) 1
 
@@ -10,50 +11,11 @@ set vdd 1.8
 set low 0.7
 set high 1.4
 
-proc kit_library {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $library]} {
-        error "no kit library at $library"
-    }
-    return $library
-}
-
-# Runs one deck and returns its "name = value" lines as a dict. A line that
-# ngspice cannot read is often dropped with only a warning and exit status 0
-# (a capacitor without a value, for one), so any warning or error fails the
-# run as well.
+# Runs one deck through the characterisation's runner, one thread, in a
+# folder of its own under the test's directory
 proc run_ngspice {deck} {
-    set folder [makeDirectory pincap_[clock clicks]]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-
-    # the kit's own ngspice settings, as in signoff's runs
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    removeDirectory [file tail $folder]
-
-    set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)error|warning}]
-    if {$failed || [llength $complaints]} {
-        error "ngspice failed:\n[join [lrange $complaints 0 9] \n]"
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    global scratch
+    return [::char::run [file join $scratch run[incr ::run_count]] $deck]
 }
 
 proc require {figures names} {
@@ -66,19 +28,7 @@ proc require {figures names} {
 
 # signoff's extraction, made again when it is missing or older than the layout
 proc extracted_netlist {{cell sh_dffr}} {
-    global root
-    set netlist [file join $root build extracted $cell.spice]
-    set layout [file join $root cells $cell $cell.mag]
-    if {![file isfile $netlist] || [file mtime $layout] > [file mtime $netlist]} {
-        set here [pwd]
-        cd $root
-        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
-        cd $here
-        if {$failed || ![file isfile $netlist]} {
-            error "signoff extract signoff/shale.toml $cell wrote no $netlist:\n$output"
-        }
-    }
-    return $netlist
+    return [::char::netlist $cell]
 }
 
 proc read_netlist {path} {
@@ -115,7 +65,7 @@ proc gate_figures {} {
         return $::gate_once
     }
     set deck "* gate charge of minimum nfet_01v8 and pfet_01v8, tt\n"
-    append deck ".lib \"[kit_library]\" tt\n.temp 25\n"
+    append deck "[::char::models tt]\n.temp 25\n"
     append deck "vdd vdd 0 $vdd\n"
     foreach gate {gn gp} {
         append deck "v$gate $gate 0 pwl(0 0 0.2n 0 0.4n $vdd)\n"
@@ -154,7 +104,7 @@ proc subckt_of {path} {
 proc pin_figures {paths} {
     global vdd bench_levels
     set deck "* CLK and CLKB pin charge of the flip-flops, tt\n"
-    append deck ".lib \"[kit_library]\" tt\n.temp 25\n"
+    append deck "[::char::models tt]\n.temp 25\n"
     append deck "vpwr vpwr 0 $vdd\nvgnd vgnd 0 0\nvhigh high 0 $vdd\n"
     set names {}
     set index 0
@@ -294,7 +244,7 @@ test pincap-2.3 {a missing netlist fails before ngspice runs} -body {
 
 test pincap-2.4 {a netlist with a line ngspice cannot read fails the run} -body {
     pin_figures [list [edited_copy garbled garble]]
-} -returnCodes error -match regexp -result {(?i)^ngspice failed:.*cw}
+} -returnCodes error -match regexp -result {(?i)^ngspice failed in [^\n]*:\n.*cw}
 
 removeDirectory pincap_cases
 cleanupTests
