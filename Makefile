@@ -14,10 +14,11 @@ GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
 .DELETE_ON_ERROR:
 
 BLOCK := build/block/shale_block.odb build/block/shale_block.gds
+SPEFS := build/block/shale_block_nom.spef build/block/shale_block_max.spef
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LIBS := $(foreach c,$(CORNERS),build/lib/shale_$(c).lib)
 
-all: $(LEFS) $(GDSS) $(BLOCK) $(LIBS)
+all: $(LEFS) $(GDSS) $(BLOCK) $(SPEFS) $(LIBS)
 
 # views built from the committed .mag files
 define cell_views
@@ -51,12 +52,49 @@ build/block/shale_block.gds: build/block/shale_block.odb block/gds.tcl $(foreach
 .PHONY: block
 block: $(BLOCK)
 
+# the block's parasitics from OpenRCX with the kit's rules: nom goes with tt,
+# max with ss
+
+build/block/shale_block_%.spef: build/block/shale_block.odb block/rcx.tcl
+	RC_CORNER=$* $(OPENROAD) -exit block/rcx.tcl > build/block/rcx_$*.log 2>&1 || { echo "OpenRCX failed, see build/block/rcx_$*.log"; exit 1; }
+	@test -s $@ || { echo "no SPEF written, see build/block/rcx_$*.log"; exit 1; }
+
+# CLK to CLKB skew at every flip-flop of the routed block against the
+# routed-block limit, at both corners; the report is kept beside the block
+SKEW_REPORT = $(if $(BLOCK_DIR),$(BLOCK_DIR),build/block)/skew.txt
+.PHONY: block-skew
+block-skew: $(SPEFS)
+	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; \
+	status=$$?; cat $(SKEW_REPORT); exit $$status
+
+# the check in make test: a skew past the limit (exit 1) is a listed miss
+# while signoff/pending holds plan:miss:routed_skew, and that row must go once
+# the check passes; a check that cannot run (exit 2) always fails
+.PHONY: routed-skew
+PENDING ?= signoff/pending
+routed-skew: $(SPEFS)
+	@test -r $(PENDING) || { echo "routed skew: cannot read $(PENDING)"; exit 2; }
+	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; status=$$?; \
+	cat $(SKEW_REPORT); \
+	listed=$$(grep -c '^plan:miss:routed_skew ' $(PENDING)); \
+	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then \
+	  echo "routed skew: fails its limits, a listed miss (plan:miss:routed_skew in $(PENDING))"; exit 0; \
+	fi; \
+	if [ $$status -eq 0 ] && [ $$listed -ne 0 ]; then \
+	  echo "routed skew: the check passes, so plan:miss:routed_skew must leave $(PENDING)"; exit 1; \
+	fi; \
+	exit $$status
+
 # figures of the routed block, kept beside it in build/block/report.txt
 .PHONY: block-report
 block-report: block
 	@$(OPENROAD) -no_splash -exit block/report.tcl > build/block/report.txt 2>&1; \
 	status=$$?; cat build/block/report.txt; \
 	if [ $$status -ne 0 ]; then rm -f build/block/report.txt; exit $$status; fi
+	@$(MAKE) --no-print-directory $(SPEFS)
+	@echo "clock-phase skew at each flip-flop (block/skew.tcl):"
+	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; status=$$?; \
+	cat $(SKEW_REPORT); if [ $$status -gt 1 ]; then exit $$status; fi
 
 # characterisation on signoff's extracted netlists, then Liberty from its tables
 build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
@@ -122,6 +160,7 @@ test: all
 	$(MAKE) --no-print-directory pdn || status=1; \
 	$(MAKE) --no-print-directory pinaccess || status=1; \
 	$(MAKE) --no-print-directory liberty-read || status=1; \
+	$(MAKE) --no-print-directory routed-skew || status=1; \
 	$(SIGNOFF) run signoff/shale.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

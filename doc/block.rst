@@ -212,7 +212,108 @@ report counts each such stretch as the Manhattan distance between the two
 points where the wire meets the pin, which is exact on a straight strap and
 short of the metal's length where the pin jogs, so these lengths are
 estimates. The report lists every pass. The lengths spread from 2.67 to
-51.96 um on CLK, and no skew limit is checked on them here (R14 and R17).
+51.96 um on CLK. The skew that they and the head give is checked below.
+
+Clock-phase skew
+~~~~~~~~~~~~~~~~
+
+A flip-flop sees CLK and CLKB as two separate nets, and the race-margin
+bench sets how far apart they may arrive: the routed-block limit is half the
+specification's ``dffr_race_margin``, 175 ps (R14, R17). The bench itself
+measured 359.4 ps at tt and 600 ps at ss, both with CLKB late.
+
+``make block-skew`` extracts the block with OpenRCX (``block/rcx.tcl``, the
+kit's ``rules.openrcx.sky130A.*.calibre`` rules, nom for tt and max for ss)
+and runs ``block/skew.tcl``. That script times the routed netlist in OpenSTA
+with the committed Liberty of each corner and the SPEF, with a propagated
+clock on CK. At every flip-flop it takes the skew as CLKB's arrival less
+CLK's for the pair that one CK edge launches: CLK rise with CLKB fall, and
+CLK fall with CLKB rise. It does this at five CK input transitions: 0.01,
+0.05, 0.15, 0.4 and 0.9 ns. The last is the top of the characterisation
+grid, taken down from 1.0 ns because the CK wire's own RC would put the
+head's CK pin just past its 1.0 ns max_transition. The check fails where any
+skew passes the limit. It also fails where any pin passes its Liberty
+max_capacitance or max_transition, because OpenSTA then extrapolates the
+tables that the arrivals come from. For that it reads OpenSTA's worst slack,
+since OpenSTA's violation counts and its violator list let an overshoot of
+about 0.5 fF pass. It prints a row for each flip-flop and names each
+flip-flop past the limit, with its excess. ``make block-report`` prints the
+same report after the block's figures, and both keep it in
+``build/block/skew.txt``.
+
+The routed block fails on both counts. The head's outputs carry 41.0 fF
+(CLK) and 45.8 fF (CLKB) at tt, 41.2 and 46.0 fF at ss, against the
+Liberty's 20 fF. Of those, 33.9 and 38.4 fF are the eight flip-flops' pin
+capacitances and the rest is routed wire. The skew is alike at all eight
+flip-flops, because the wire adds only 1 to 2 ps. The ranges below are over
+the eight flip-flops (``make block-skew``):
+
+=========  ===============  ===============  ===============  ===============
+CK (ns)    tt, CK rise      tt, CK fall      ss, CK rise      ss, CK fall
+=========  ===============  ===============  ===============  ===============
+0.01       +21.7 to +23.5   +66.4 to +68.1   +99.4 to +101.5  +51.2 to +53.4
+0.05       +22.8 to +24.5   +67.8 to +69.5   +101.0 to +103.1 +53.3 to +55.5
+0.15       +36.2 to +38.0   +70.8 to +72.6   +105.1 to +107.3 +54.4 to +56.5
+0.4        +155.1 to +156.8 +169.6 to +171.4 +159.5 to +161.6 +131.9 to +134.1
+0.9        +328.8 to +330.6 +315.9 to +317.6 +386.2 to +388.4 +331.4 to +333.6
+=========  ===============  ===============  ===============  ===============
+
+Skews are in ps, and a positive skew means CLKB is late. CLKB comes from a
+single inverter on CK, and CLK from two, so a slow CK edge delays CLKB far
+more than CLK, whose first inverter sharpens the edge. The failure is a
+listed miss (``plan:miss:routed_skew``): ``make test`` runs ``make
+routed-skew``, which lets the check's failure pass while that row stands in
+``signoff/pending`` and fails once the check passes with the row still
+there. A check that cannot run fails it either way. The fix is in the head,
+which needs more drive or a CK input stage that both phases share.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+``block/clocknet.tcl`` reads the CK, CLK and CLKB nets from the SPEF and
+builds an ngspice deck from them. The deck holds the head and every
+flip-flop as signoff's extracted netlists, on the RC of those three nets,
+with the coupling capacitors taken to ground and D, RESET_B and SET_B tied
+off. It drives the CK port with a ramp of the given 20 to 80% time and
+measures the arrivals at one flip-flop's pins from the port's 50% point.
+``tests/clocknet.test`` compares it with the check's OpenSTA arrivals at
+second_2, which sits at the end of the longest CLK wire. The comparison is
+made at tt with nom parasitics and a 0.15 ns CK transition:
+
+==========  ============  ===========  ======
+arrival     OpenSTA (ps)  ngspice (ps)  gap
+==========  ============  ===========  ======
+CLK rise    274.1         270.8        -3.3
+CLK fall    220.3         213.4        -6.9
+CLKB rise   291.5         315.6        +24.1
+CLKB fall   310.8         323.5        +12.7
+==========  ============  ===========  ======
+
+Each arrival must agree within 30 ps. The test also checks that the
+tolerance would catch a wrong figure: the largest gap becomes 339.6 ps with
+the transient doubled, 103.2 ps with CLK and CLKB swapped, and 60.7 ps with
+rise and fall swapped. The skews at the same point and at slower CK differ
+more than the arrivals do. Each row below is at second_2, from
+``tests/clocknet.test`` (tt, 0.15 and 0.9 ns) and from ``tclsh
+block/clocknet.tcl CORNER SPEF second_2 SLEW`` (the others):
+
+=====================  =====================  =====================
+corner, CK (ns)        OpenSTA rise / fall    ngspice rise / fall
+=====================  =====================  =====================
+tt, nom, 0.15          +36.6 / +71.2          +52.7 / +102.2
+tt, nom, 0.4           +155.5 / +170.0        +123.7 / +150.7
+tt, nom, 0.9           +329.2 / +316.3        +278.5 / +275.9
+ss, max, 0.15          +105.6 / +54.8         +138.5 / +87.1
+ss, max, 0.4           +160.0 / +132.4        +185.1 / +126.3
+ss, max, 0.9           +386.7 / +331.9        +327.3 / +270.2
+=====================  =====================  =====================
+
+At fast CK OpenSTA understates the skew by 16 to 33 ps. The flip-flops'
+clock pins load the head more in the transient than their Liberty
+capacitances do (``plan:miss:clock_pin_load``). At slow CK, OpenSTA
+overstates it by up to 60 ps, where it extrapolates the head's tables to
+twice their load. The transient also passes the limit at ss with a 0.4 ns
+CK (185.1 ps), where OpenSTA gives 160.0 ps.
 
 Pin access
 ~~~~~~~~~~
@@ -240,6 +341,21 @@ Signoff and tests
 DRC violation in Magic or in KLayout, and LVS matches 279 devices against
 the netlist. As its own note says, it does not check the block's timing,
 antennas or density.
+
+``tests/routed_skew.test`` holds the skew check's tests. It covers the
+limit read from the specification, the pairing of edges, the picks of the
+worst in both orders and the reading of OpenSTA's output, including garbled
+output. Whole runs use one head and one sh_dffr (``tests/cases/skew/``) with
+a resistance on CLK. At 50 950 ohm the skew comes to 176.1 ps, just past the
+limit, and the check fails. At 50 300 ohm it comes to 174.0 ps and the
+check passes. With 16.0 fF of CLK wire, 0.08 fF past max_capacitance, the
+check fails, and with 15.85 fF it passes. A missing, garbled or incomplete
+SPEF fails, as do an unknown corner and a bad option. The file also runs
+``make routed-skew`` with a listed row, without one, with a passing block
+and with a block that cannot be read. The planted fault
+``routed_skew_sign_dropped`` makes the check compare the signed skew with the
+limit, so that any CLKB arriving early passes. The file then fails at its
+cases of both signs and at the pair just past the limit.
 
 ``tests/block.test`` (run by ``make tests``) builds the block first if
 ``build/block/`` has no database, and then checks that:

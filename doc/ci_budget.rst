@@ -16,7 +16,8 @@ step                                            time (s)      cores
 ``make block``: routed block, OpenROAD, Magic   11.3          2
 ``make char``: characterisation, 50 processes   353           2
 ``make liberty``: Liberty writer, 2 corners     1             2
-skew-shift and race benches, both corners       190           2
+skew-shift and race benches, both corners       112           2
+``make routed-skew``: OpenRCX and OpenSTA       0.7           2
 ``make tests``: tcltest suites (127 tests)      137.6         2
 ``make check-tracks``                           0.3           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
@@ -45,10 +46,15 @@ settling margin grew from 0.5 to 1.5 ns; 3234 after), taken
 while other jobs shared the machine, against the plan's 15 minutes. The
 constraint search takes 12.7 to 12.8 transients a value, not the 4 the plan
 assumed. The Liberty read test and the characterisation tests are not yet in
-the tests line. The skew-shift and race-margin benches run inside the signoff run; the
-line is their own time per corner under ``signoff sim`` on 2 cores (about
-40 s and 52 s a corner, with other jobs on the machine), against the plan's
-2 minutes. With the benches, ``make test`` took 704 s inside ``.ci/run``
+the tests line. The skew-shift and race-margin benches run inside the
+signoff run. Their line adds four runs of ``taskset -c 6,7 signoff sim
+signoff/shale.toml BENCH --corner CORNER``, one after another: ``skew`` took
+28.8 s at tt and 30.4 s at ss, and ``race_sh_dffr`` 24.8 s and 27.6 s. That
+is 112 s against the plan's 2 minutes, with one other ngspice job on other
+cores of the machine. The routed skew check's line is the two OpenRCX
+extractions and ``block/skew.tcl`` at both corners. Its tests
+(``tests/routed_skew.test``, about 2.4 s) and the transient beside it
+(``tests/clocknet.test``, 16.5 s) are part of ``make tests``. With the benches, ``make test`` took 704 s inside ``.ci/run``
 on 2 cores in a clean clone (``taskset -c 0,1``, an empty HOME), well inside
 the 60 minutes; the lines above add up to more because several were taken
 while other jobs shared the machine.

@@ -180,8 +180,14 @@ LEF. R13 and R14 were not simulated.
        routing. The first answer (Liberty at the worse skew and a 30 ps
        routed limit) was replaced by R16 and R17.
      - The head holds 30 ps at the far end of its own 8-slice column at both
-       corners (``clkdrv_column`` rows). The routed limit and its check come
-       with R17.
+       corners (``clkdrv_column`` rows). The routed limit is 175 ps (R17).
+       ``block/skew.tcl`` checks every flip-flop of the routed block against
+       it in OpenSTA, with the Liberty and the block's OpenRCX parasitics, and
+       ``make test`` runs it (``make routed-skew``, tests in
+       ``tests/routed_skew.test``). A transient of the head and the extracted
+       clock nets stands beside it (``tests/clocknet.test``). The routed block
+       fails the check, a listed miss (``plan:miss:routed_skew``; the Routed
+       block page, section Clock-phase skew).
    * - R15
      - The router's via2 on D (track 3) has 0.28 by 0.37 um of met2, which
        leaves 0.13 um to a wire on track 4, under met2.2.
@@ -233,10 +239,12 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
      - The Liberty is characterised with CLK and CLKB switching together and
        signoff ``arcs`` passes on it at both corners. The skew-shift bench
        (``bench/skew.tcl``, signoff bench ``skew``) moves CLKB 30 ps early
-       and late at one grid point per corner: CLK to Q moves by at most
-       14.7 ps, setup by 27.4 ps and hold by 31.0 ps (tt), held by the spec
-       rows ``dff_skew_shift_*``. The flip-flop pages tell block users to add
-       the shift as clock uncertainty.
+       and late at one grid point per corner. CLK to Q moves by at most
+       14.9 ps, setup by 27.0 ps and hold by 31.0 ps at tt, and 15.5, 26.3
+       and 30.2 ps at ss (``signoff sim signoff/shale.toml skew --corner``
+       each corner), held by the spec rows ``dff_skew_shift_*``. The
+       flip-flop pages tell block users to add the shift as clock
+       uncertainty.
    * - R17
      - A 30 ps limit on a routed block is the wrong quantity and out of the
        head's reach. A two-stage chain (Q1 wired to D2) raced only with CLKB
@@ -250,12 +258,15 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        the routed limit is half the smaller margin. 30 ps stays as the limit
        on reg8's own column. The head is resized before the 16-bit tiling.
      - The race-margin bench (``bench/race.tcl``, signoff bench
-       ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 359 ps late at
-       tt and 600 ps at ss, and did not fail within 1 ns early. The routed
-       limit is half the smaller margin, 175 ps, held by the spec row
-       ``dffr_race_margin`` (at least 350 ps). The skew check on the routed
-       block is not built yet. The head holds its own 8-slice column to the
-       30 ps limit at tt and ss (``clkdrv_column`` rows).
+       ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 359.4 ps late
+       at tt and 600 ps at ss, and did not fail within 1 ns early. The routed
+       limit is 175 ps, half the spec row ``dffr_race_margin`` (at least
+       350 ps), which the smaller margin clears. The skew check on the routed
+       block (R14) fails. The head drives 41.0 and 45.8 fF there against its
+       Liberty's 20 fF, and with a 0.9 ns CK every flip-flop's CLKB is 329 to
+       331 ps late at tt and 386 to 388 ps at ss. The head is not resized yet
+       (``plan:miss:routed_skew``). The head holds its own 8-slice column to
+       the 30 ps limit at tt and ss (``clkdrv_column`` rows).
    * - R18
      - The CI budget lines summed to 62 min rather than 57, over the 60 min
        limit before installs and views, and had no line for the skew runs.

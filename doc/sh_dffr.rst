@@ -223,14 +223,19 @@ Clock skew
 The Liberty assumes CLK and CLKB switch together. In a block they are two
 nets, and their skew moves the flip-flop's timing. The signoff bench ``skew``
 (``bench/skew.tcl``) moves CLKB 30 ps early and late at 0.15 ns slews and
-2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.7 ps at tt and
-13.7 ps at ss, setup by 27.4 and 26.5 ps and hold by 31.0 and 30.2 ps. A block
+2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.9 ps at tt and
+15.5 ps at ss, setup by 27.0 and 26.3 ps and hold by 31.0 and 30.2 ps
+(``signoff sim signoff/shale.toml skew --corner`` at each corner). A block
 that keeps CLK and CLKB within 30 ps of each other at every flip-flop should
 add these shifts to its clock uncertainty (setup and hold checks). Faster
 clock edges give larger shifts than this one grid point shows.
 
 Two sh_dffr with Q1 driving D2 (the signoff bench ``race_sh_dffr``) still
-work with CLKB 359 ps late at tt and 600 ps at ss, and did not fail with CLKB
-up to 1 ns early. A routed block is held to half the smaller margin: CLK and
-CLKB must arrive within 175 ps of each other at every flip-flop. The check of
-that on a routed block is not built yet.
+work with CLKB 359.4 ps late at tt and 600 ps at ss, and did not fail with
+CLKB up to 1 ns early. A routed block is held to 175 ps, half the
+specification's floor on that margin: CLK and CLKB must arrive within 175 ps
+of each other at every flip-flop. ``make block-skew``
+(``block/skew.tcl``) checks this on a routed block in OpenSTA with the
+Liberty and the block's parasitics. The library's own routed block fails it,
+because one head drives eight flip-flops there (the Routed block page,
+section Clock-phase skew).

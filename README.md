@@ -33,7 +33,7 @@ the inverters and reg8 are not built yet;
 ## Commands
 
     make          # every view of every cell, the Liberty and the routed block (in build/)
-    make test     # tcltest suites, track checker, OpenROAD rail proof and pin access, Liberty read, signoff run, pending list
+    make test     # tcltest suites, track checker, OpenROAD rail proof and pin access, Liberty read, routed skew check, signoff run, pending list
 
 `make views` copies the built LEF and Liberty over the committed ones after a
 change, `make specify` rewrites the models' specify blocks from the tt
@@ -44,7 +44,11 @@ orientation, has the detailed router find an access point on every signal
 pin, and checks that each negative case fails for its reason. `make block`
 (part of `make`) places and routes a small block of every row cell with
 OpenROAD (`block/pnr.tcl`) and writes its GDS with Magic (`block/gds.tcl`);
-signoff's `routed` check takes the two from `build/block/`.
+signoff's `routed` check takes the two from `build/block/`. `make
+block-skew` extracts the block's parasitics with OpenRCX and checks the CLK
+to CLKB skew at every flip-flop in OpenSTA against the routed-block limit
+(`block/skew.tcl`); `make test` runs it as `make routed-skew`, where the
+block's present failure is a listed miss.
 
 ## Tools
 
@@ -70,7 +74,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `char/` | characterisation drivers, Liberty and specify writers |
 | `lib/` | committed Liberty, rebuilt and compared in every signoff run |
 | `bench/` | ngspice benches that signoff runs at both corners |
-| `block/` | routed block: netlist, OpenROAD script, Magic GDS script |
+| `block/` | routed block: netlist, OpenROAD script, Magic GDS script, parasitics, skew check and its transient |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | tcltest suites, the OpenROAD rail proof and pin access test, cases and planted faults |
 | `doc/` | slice template, column head, sh_dffr, sh_dffsr, characterisation, routed block, design review, CI budget |
