@@ -235,8 +235,9 @@ head's CK pin just past its 1.0 ns max_transition. The check fails where any
 skew passes the limit. It also fails where any pin passes its Liberty
 max_capacitance or max_transition, because OpenSTA then extrapolates the
 tables that the arrivals come from. For that it reads OpenSTA's worst slack,
-since OpenSTA's violation counts and its violator list let an overshoot of
-about 0.5 fF pass. It prints a row for each flip-flop and names each
+since OpenSTA's violation count and its violator list both passed the pair
+of the tests below with the head's load 0.58 fF over its limit, and caught
+it only at 1.08 fF over. It prints a row for each flip-flop and names each
 flip-flop past the limit, with its excess. ``make block-report`` prints the
 same report after the block's figures, and both keep it in
 ``build/block/skew.txt``.

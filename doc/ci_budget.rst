@@ -23,7 +23,7 @@ skew-shift and race benches, both corners       112           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
 ``make pinaccess``: OpenROAD pin access         16.0          2
 ``signoff run signoff/shale.toml``              41.9          2
-total                                           755
+total                                           678
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
@@ -54,10 +54,13 @@ is 112 s against the plan's 2 minutes, with one other ngspice job on other
 cores of the machine. The routed skew check's line is the two OpenRCX
 extractions and ``block/skew.tcl`` at both corners. Its tests
 (``tests/routed_skew.test``, about 2.4 s) and the transient beside it
-(``tests/clocknet.test``, 16.5 s) are part of ``make tests``. With the benches, ``make test`` took 704 s inside ``.ci/run``
-on 2 cores in a clean clone (``taskset -c 0,1``, an empty HOME), well inside
-the 60 minutes; the lines above add up to more because several were taken
-while other jobs shared the machine.
+(``tests/clocknet.test``, 16.5 s) are part of ``make tests``.
+
+With the routed skew check and its tests, ``make test`` took 833 s inside
+``.ci/run`` on 2 cores in a clean clone (``taskset -c 0,1``, an empty HOME),
+and the whole of ``.ci/run`` 14 min 9 s, well inside the 60 minutes. The
+tcltest suites then held 258 tests. The lines above add up to less than
+``make test`` because the tests line is older and smaller.
 
 The plan's later lines (characterisation 15 min, the skew-shift and
 race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults

@@ -219,8 +219,9 @@ test clocknet-3.2 {the tolerance catches a factor of 2, swapped phases and swapp
 
 # At the sweep's slowest CK, OpenSTA's CLKB arrivals come out well after the
 # transient's, outside the tolerance, so both sides are printed and the gap
-# is not held to it. The head's linear extrapolation past the Liberty's
-# 20 fF overshoots at slow CK.
+# is not held to it. A scratch run of the head alone on the same loads put
+# most of the gap in the head's tables, which OpenSTA extrapolates past the
+# Liberty's 20 fF.
 test clocknet-3.3 {at 0.9 ns both sides are printed} -constraints built -body {
     set side(0.9) [sta_side $sta 0.9 $instance]
     set transient(0.9) [::clocknet::arrivals [file join $runs tt_0.9] $corner $spef $instance 0.9]
