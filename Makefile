@@ -54,7 +54,6 @@ block: $(BLOCK)
 
 # the block's parasitics from OpenRCX with the kit's rules: nom goes with tt,
 # max with ss
-
 build/block/shale_block_%.spef: build/block/shale_block.odb block/rcx.tcl
 	RC_CORNER=$* $(OPENROAD) -exit block/rcx.tcl > build/block/rcx_$*.log 2>&1 || { echo "OpenRCX failed, see build/block/rcx_$*.log"; exit 1; }
 	@test -s $@ || { echo "no SPEF written, see build/block/rcx_$*.log"; exit 1; }
