@@ -61,10 +61,10 @@ build/block/shale_block_%.spef: build/block/shale_block.odb block/rcx.tcl
 # CLK to CLKB skew at every flip-flop of the routed block against the
 # routed-block limit, at both corners; the report is kept beside the block
 SKEW_REPORT = $(if $(BLOCK_DIR),$(BLOCK_DIR),build/block)/skew.txt
+RUN_SKEW = tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; status=$$?; cat $(SKEW_REPORT)
 .PHONY: block-skew
 block-skew: $(SPEFS)
-	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; \
-	status=$$?; cat $(SKEW_REPORT); exit $$status
+	@$(RUN_SKEW); exit $$status
 
 # the check in make test: a skew past the limit (exit 1) is a listed miss
 # while signoff/pending holds plan:miss:routed_skew, and that row must go once
@@ -73,8 +73,7 @@ block-skew: $(SPEFS)
 PENDING ?= signoff/pending
 routed-skew: $(SPEFS)
 	@test -r $(PENDING) || { echo "routed skew: cannot read $(PENDING)"; exit 2; }
-	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; status=$$?; \
-	cat $(SKEW_REPORT); \
+	@$(RUN_SKEW); \
 	listed=$$(grep -c '^plan:miss:routed_skew ' $(PENDING)); \
 	if [ $$status -eq 1 ] && [ $$listed -eq 1 ]; then \
 	  echo "routed skew: fails its limits, a listed miss (plan:miss:routed_skew in $(PENDING))"; exit 0; \
@@ -92,8 +91,7 @@ block-report: block
 	if [ $$status -ne 0 ]; then rm -f build/block/report.txt; exit $$status; fi
 	@$(MAKE) --no-print-directory $(SPEFS)
 	@echo "clock-phase skew at each flip-flop (block/skew.tcl):"
-	@tclsh block/skew.tcl > $(SKEW_REPORT) 2>&1; status=$$?; \
-	cat $(SKEW_REPORT); if [ $$status -gt 1 ]; then exit $$status; fi
+	@$(RUN_SKEW); if [ $$status -gt 1 ]; then exit $$status; fi
 
 # characterisation on signoff's extracted netlists, then Liberty from its tables
 build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)

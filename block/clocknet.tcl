@@ -404,13 +404,11 @@ proc ::clocknet::deck {corner spef_path instance slew_ns} {
     set port [lindex $ports 0]
 
     set nodes [dict create]
-    set deck "* clock nets of [file tail $spef_path] at $corner, CK transition $slew_ns ns\n"
-    append deck [::char::models [dict get $settings process]] \n
-    append deck ".temp [dict get $settings temp]\n"
     foreach master [lsort -unique [dict values $masters]] {
         set netlist($master) [::char::netlist $master]
-        append deck ".include \"$netlist($master)\"\n"
     }
+    set deck [::char::header "clock nets of [file tail $spef_path] at $corner, CK transition $slew_ns ns" \
+        $corner {*}[lmap master [lsort [array names netlist]] {set netlist($master)}]]
     append deck "vvdd vdd 0 $vdd\n"
 
     # CK ramp, 20 to 80% in the slew

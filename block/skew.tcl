@@ -3,7 +3,7 @@
 #   tclsh block/skew.tcl ?-work DIR? -corner C -netlist FILE.v -top NAME -spef FILE.spef
 # Exit 1 where a flip-flop fails, 2 where the check cannot run.
 
-namespace eval ::skew {
+namespace eval ::routed_skew {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the RC corner whose extraction goes with each library corner
     variable rc_of {tt_025C_1v80 nom ss_100C_1v60 max}
@@ -18,7 +18,7 @@ namespace eval ::skew {
 }
 
 # Half the minimum of the specification row, in ps
-proc ::skew::limit {toml} {
+proc ::routed_skew::limit {toml} {
     variable margin_row
     if {![file isfile $toml]} {
         error "cannot read $toml"
@@ -48,7 +48,7 @@ proc ::skew::limit {toml} {
 # The OpenSTA script: the Liberty of the corner, the netlist linked on the
 # committed LEFs, the parasitics, a clock on every port that drives an
 # sh_clkdrv, and each flip-flop's arrivals at every CK input transition
-proc ::skew::sta_script {corner netlist top spef} {
+proc ::routed_skew::sta_script {corner netlist top spef} {
     variable root
     variable slews
     variable period
@@ -162,7 +162,7 @@ puts "skew-sta: end"
 }
 
 # Runs OpenSTA (in openroad) in folder on the script; returns its output
-proc ::skew::run_sta {folder script} {
+proc ::routed_skew::run_sta {folder script} {
     file mkdir $folder
     set path [file join $folder skew_sta.tcl]
     set channel [open $path w]
@@ -185,7 +185,7 @@ proc ::skew::run_sta {folder script} {
 # limits, slew -> {worst max_capacitance slack pF, worst max_transition slack ns};
 # violators, slew -> OpenSTA's lines. Fails on a line it does not read, on
 # a missing value or end, and on any net left without parasitics.
-proc ::skew::parse {output} {
+proc ::routed_skew::parse {output} {
     variable slews
     set arrivals [dict create]
     set limits [dict create]
@@ -303,7 +303,7 @@ proc ::skew::parse {output} {
 # launches, CLK rise with CLKB fall or CLK fall with CLKB rise: the larger of
 # CLKB late (its latest against CLK's earliest) and CLKB early, signed, + for
 # CLKB late. Both arrivals must lie in the edge's half period.
-proc ::skew::edge_skew {clk clkb edge} {
+proc ::routed_skew::edge_skew {clk clkb edge} {
     variable period
     set half [expr {$period * 500.0}]
     # indices into {max_rise max_fall min_rise min_fall}
@@ -328,17 +328,16 @@ proc ::skew::edge_skew {clk clkb edge} {
 
 # One row a flip-flop: {name master rise_skew fall_skew worst worst_edge worst_slew},
 # the worst being the largest size over both edges and every slew
-proc ::skew::rows {arrivals} {
+proc ::routed_skew::rows {arrivals} {
     set rows [dict create]
     foreach slew [lsort -real [dict keys $arrivals]] {
         dict for {name entry} [dict get $arrivals $slew] {
-            foreach edge {rise fall} {
-                set skew [edge_skew [dict get $entry CLK] [dict get $entry CLKB] $edge]
-                if {![dict exists $rows $name] || abs($skew) > abs([lindex [dict get $rows $name] 4])} {
-                    set rise [expr {$edge eq "rise" ? $skew : [edge_skew [dict get $entry CLK] [dict get $entry CLKB] rise]}]
-                    set fall [expr {$edge eq "fall" ? $skew : [edge_skew [dict get $entry CLK] [dict get $entry CLKB] fall]}]
-                    dict set rows $name [list $name [dict get $entry master] $rise $fall $skew $edge $slew]
-                }
+            set rise [edge_skew [dict get $entry CLK] [dict get $entry CLKB] rise]
+            set fall [edge_skew [dict get $entry CLK] [dict get $entry CLKB] fall]
+            set edge [expr {abs($fall) > abs($rise) ? "fall" : "rise"}]
+            set skew [set $edge]
+            if {![dict exists $rows $name] || abs($skew) > abs([lindex [dict get $rows $name] 4])} {
+                dict set rows $name [list $name [dict get $entry master] $rise $fall $skew $edge $slew]
             }
         }
     }
@@ -346,7 +345,7 @@ proc ::skew::rows {arrivals} {
 }
 
 # The row with the largest size of skew
-proc ::skew::worst {rows} {
+proc ::routed_skew::worst {rows} {
     if {![llength $rows]} {
         error "no flip-flops"
     }
@@ -362,14 +361,14 @@ proc ::skew::worst {rows} {
 # Rows whose skew passes the limit (ps) in either direction. A pin past a
 # Liberty limit fails the run as well (see report), since OpenSTA then
 # extrapolates the arrivals.
-proc ::skew::past {rows limit} {
+proc ::routed_skew::past {rows limit} {
     lsearch -all -inline -exact -not [lmap row $rows {
         expr {abs([lindex $row 4]) > $limit ? $row : ""}
     }] {}
 }
 
 # The report of one corner; returns {text flip-flops_past slews_past_a_Liberty_limit}
-proc ::skew::report {corner spef measured limit} {
+proc ::routed_skew::report {corner spef measured limit} {
     set rows [rows [dict get $measured arrivals]]
     set lines {}
     lappend lines "routed skew at $corner, parasitics [file tail $spef]"
@@ -419,7 +418,7 @@ proc ::skew::report {corner spef measured limit} {
 
 # Arrivals and Liberty limit counts of one corner: runs OpenSTA in folder
 # and reads its output
-proc ::skew::measure {folder corner netlist top spef} {
+proc ::routed_skew::measure {folder corner netlist top spef} {
     variable rc_of
     if {![dict exists $rc_of $corner]} {
         error "unknown corner \"$corner\": expected one of [join [dict keys $rc_of] {, }]"
@@ -430,11 +429,11 @@ proc ::skew::measure {folder corner netlist top spef} {
     return [parse [run_sta $folder [sta_script $corner $netlist $top $spef]]]
 }
 
-proc ::skew::arrivals {folder corner netlist top spef} {
+proc ::routed_skew::arrivals {folder corner netlist top spef} {
     dict get [measure $folder $corner $netlist $top $spef] arrivals
 }
 
-proc ::skew::main {argv} {
+proc ::routed_skew::main {argv} {
     variable root
     variable rc_of
     set folder [file join $root build block]
@@ -491,7 +490,7 @@ proc ::skew::main {argv} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::skew::main $::argv} message]} {
+    if {[catch {::routed_skew::main $::argv} message]} {
         puts "skew: ERROR: $message"
         exit 2
     }

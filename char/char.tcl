@@ -93,15 +93,6 @@ proc ::char::inverse {vdd events} {
     }]
 }
 
-proc ::char::header {title corner netlist} {
-    set setting [corner $corner]
-    set text "* $title\n"
-    append text [models [dict get $setting process]] \n
-    append text ".temp [dict get $setting temp]\n"
-    append text ".include \"$netlist\"\n"
-    return $text
-}
-
 # One instance of the cell. nets maps each signal port to a node; the
 # supplies go to the supply node and to ground.
 proc ::char::instance {name netlist nets {supply vpwr}} {

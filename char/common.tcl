@@ -41,6 +41,18 @@ proc ::char::models {process} {
     return ".lib \"$library\" $process"
 }
 
+# Title line, models, temperature and the netlists of a deck
+proc ::char::header {title corner args} {
+    set setting [corner $corner]
+    set text "* $title\n"
+    append text [models [dict get $setting process]] \n
+    append text ".temp [dict get $setting temp]\n"
+    foreach netlist $args {
+        append text ".include \"$netlist\"\n"
+    }
+    return $text
+}
+
 # signoff's extraction of a cell, made when it is missing or older than the layout
 proc ::char::netlist {cell} {
     variable root

@@ -30,7 +30,7 @@ proc arrival_names {} {
 # OpenSTA's arrivals at one flip-flop as the transient gives them: each from
 # its own CK edge, {max min} in ps
 proc sta_side {arrivals slew instance} {
-    set half [expr {$::skew::period * 500.0}]
+    set half [expr {$::routed_skew::period * 500.0}]
     set entry [dict get $arrivals $slew $instance]
     set side [dict create]
     foreach name [arrival_names] {
@@ -196,7 +196,7 @@ test clocknet-2.3 {the block's deck holds every instance once and every resistor
 # Transient against OpenSTA
 
 if {[testConstraint built]} {
-    set sta [::skew::arrivals [file join $runs sta] $corner [file join $built shale_block.v] shale_block $spef]
+    set sta [::routed_skew::arrivals [file join $runs sta] $corner [file join $built shale_block.v] shale_block $spef]
 }
 
 test clocknet-3.1 {at 0.15 ns every arrival agrees with OpenSTA within the tolerance} -constraints built -body {

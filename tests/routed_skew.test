@@ -60,70 +60,70 @@ testConstraint openroad [expr {[auto_execok $openroad] ne ""}]
 
 # limit
 test skew-1.1 {the limit is half the specification's race margin} -body {
-    ::skew::limit [file join $root signoff shale.toml]
+    ::routed_skew::limit [file join $root signoff shale.toml]
 } -result 175.0
 
 test skew-1.2 {a missing configuration fails} -body {
-    ::skew::limit [file join [temporaryDirectory] none.toml]
+    ::routed_skew::limit [file join [temporaryDirectory] none.toml]
 } -returnCodes error -match glob -result {cannot read *none.toml}
 
 test skew-1.3 {a configuration without the row fails} -body {
-    ::skew::limit [spec_file none.toml "\[\[spec\]\]\nname = \"other\"\nmin = 350\nunit = \"ps\"\n"]
+    ::routed_skew::limit [spec_file none.toml "\[\[spec\]\]\nname = \"other\"\nmin = 350\nunit = \"ps\"\n"]
 } -returnCodes error -match glob -result {*has 0 spec rows named dffr_race_margin*}
 
 test skew-1.4 {two rows of that name fail} -body {
     set row "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmin = 350\nunit = \"ps\"\n\n"
-    ::skew::limit [spec_file two.toml $row$row]
+    ::routed_skew::limit [spec_file two.toml $row$row]
 } -returnCodes error -match glob -result {*has 2 spec rows*}
 
 test skew-1.5 {a row with a max and no min fails} -body {
-    ::skew::limit [spec_file max.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmax = 350\nunit = \"ps\"\n"]
+    ::routed_skew::limit [spec_file max.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmax = 350\nunit = \"ps\"\n"]
 } -returnCodes error -match glob -result {*has no positive min}
 
 test skew-1.6 {a garbled min fails} -body {
-    ::skew::limit [spec_file garbled.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmin = 35O\nunit = \"ps\"\n"]
+    ::routed_skew::limit [spec_file garbled.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmin = 35O\nunit = \"ps\"\n"]
 } -returnCodes error -match glob -result {*has no positive min}
 
 test skew-1.7 {a row in ns fails} -body {
-    ::skew::limit [spec_file ns.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmin = 0.35\nunit = \"ns\"\n"]
+    ::routed_skew::limit [spec_file ns.toml "\[\[spec\]\]\nname = \"dffr_race_margin\"\nmin = 0.35\nunit = \"ns\"\n"]
 } -returnCodes error -match glob -result {*is not in ps}
 
 # edges: arrivals in ps as {max_rise max_fall min_rise min_fall}, CK falls at 10000
 test skew-2.1 {CLK rise pairs with CLKB fall, CLK fall with CLKB rise} -body {
     set clk {100.0 10050.0 100.0 10050.0}
     set clkb {10090.0 130.0 10090.0 130.0}
-    list [::skew::edge_skew $clk $clkb rise] [::skew::edge_skew $clk $clkb fall]
+    list [::routed_skew::edge_skew $clk $clkb rise] [::routed_skew::edge_skew $clk $clkb fall]
 } -result {30.0 40.0}
 
 test skew-2.2 {CLKB early gives a negative skew} -body {
-    ::skew::edge_skew {130.0 10050.0 130.0 10050.0} {10040.0 100.0 10040.0 100.0} rise
+    ::routed_skew::edge_skew {130.0 10050.0 130.0 10050.0} {10040.0 100.0 10040.0 100.0} rise
 } -result -30.0
 
 test skew-2.3 {the larger of late and early: early larger} -body {
     # late = 120 - 90 = 30, early = 100 - 50 = 50
-    ::skew::edge_skew {100.0 10000.0 90.0 10000.0} {10000.0 120.0 10000.0 50.0} rise
+    ::routed_skew::edge_skew {100.0 10000.0 90.0 10000.0} {10000.0 120.0 10000.0 50.0} rise
 } -result -50.0
 
 test skew-2.4 {the larger of late and early: late larger} -body {
     # late = 160 - 90 = 70, early = 100 - 50 = 50
-    ::skew::edge_skew {100.0 10000.0 90.0 10000.0} {10000.0 160.0 10000.0 50.0} rise
+    ::routed_skew::edge_skew {100.0 10000.0 90.0 10000.0} {10000.0 160.0 10000.0 50.0} rise
 } -result 70.0
 
 test skew-2.5 {an arrival in the other edge's half fails} -body {
     # CLKB's fall given at the CK fall: a swapped edge
-    ::skew::edge_skew {100.0 10050.0 100.0 10050.0} {130.0 10090.0 130.0 10090.0} rise
+    ::routed_skew::edge_skew {100.0 10050.0 100.0 10050.0} {130.0 10090.0 130.0 10090.0} rise
 } -returnCodes error -match glob -result {*outside the half period of the CK rise edge}
 
 test skew-2.6 {the worst row, larger size last} -body {
-    ::skew::worst {{a sh_dffr 10 5 10 rise 0.15} {b sh_dffr -20 5 -20 rise 0.15}}
+    ::routed_skew::worst {{a sh_dffr 10 5 10 rise 0.15} {b sh_dffr -20 5 -20 rise 0.15}}
 } -result {b sh_dffr -20 5 -20 rise 0.15}
 
 test skew-2.7 {the worst row, larger size first} -body {
-    ::skew::worst {{b sh_dffr -20 5 -20 rise 0.15} {a sh_dffr 10 5 10 rise 0.15}}
+    ::routed_skew::worst {{b sh_dffr -20 5 -20 rise 0.15} {a sh_dffr 10 5 10 rise 0.15}}
 } -result {b sh_dffr -20 5 -20 rise 0.15}
 
 test skew-2.8 {no rows fail} -body {
-    ::skew::worst {}
+    ::routed_skew::worst {}
 } -returnCodes error -result {no flip-flops}
 
 proc arrivals_at {slew clk clkb} {
@@ -134,19 +134,19 @@ test skew-2.9 {each flip-flop's row is at its worst slew, worst at the second} -
     set arrivals [dict merge \
         [arrivals_at 0.01 {100.0 10050.0 100.0 10050.0} {10060.0 120.0 10060.0 120.0}] \
         [arrivals_at 1.0 {300.0 10250.0 300.0 10250.0} {10400.0 420.0 10400.0 420.0}]]
-    ::skew::rows $arrivals
+    ::routed_skew::rows $arrivals
 } -result {{ff sh_dffr 120.0 150.0 150.0 fall 1.0}}
 
 test skew-2.10 {each flip-flop's row is at its worst slew, worst at the first} -body {
     set arrivals [dict merge \
         [arrivals_at 0.01 {100.0 10050.0 100.0 10050.0} {10210.0 270.0 10210.0 270.0}] \
         [arrivals_at 1.0 {300.0 10250.0 300.0 10250.0} {10400.0 420.0 10400.0 420.0}]]
-    ::skew::rows $arrivals
+    ::routed_skew::rows $arrivals
 } -result {{ff sh_dffr 170.0 160.0 170.0 rise 0.01}}
 
 test skew-2.11 {past the limit: just past fails, at the limit holds, both signs} -body {
     set rows {{a m 0 0 175.1 rise 0.15} {b m 0 0 175.0 rise 0.15} {c m 0 0 -175.1 fall 0.15} {d m 0 0 -175.0 fall 0.15}}
-    lmap row [::skew::past $rows 175.0] {lindex $row 0}
+    lmap row [::routed_skew::past $rows 175.0] {lindex $row 0}
 } -result {a c}
 
 # reading OpenSTA's output
@@ -173,62 +173,62 @@ set good_output [join {
 } \n]
 
 test skew-3.1 {OpenSTA's output is read in ps} -body {
-    set parsed [::skew::parse $good_output]
+    set parsed [::routed_skew::parse $good_output]
     list [dict get $parsed arrivals 0.15 ff CLKB] [dict get $parsed limits 0.9]
 } -result {{10090.0 130.0 10090.0 130.0} {0.0142 0.65}}
 
 test skew-3.2 {a line it does not read fails} -body {
-    ::skew::parse [string map {{arrival 0.4 ff sh_dffr CLK 0.1} {arrival 0.4 ff sh_dffr CLK}} $good_output]
+    ::routed_skew::parse [string map {{arrival 0.4 ff sh_dffr CLK 0.1} {arrival 0.4 ff sh_dffr CLK}} $good_output]
 } -returnCodes error -match glob -result {unread line: *}
 
 test skew-3.3 {an output without its end fails} -body {
-    ::skew::parse [string map {{skew-sta: end} {}} $good_output]
+    ::routed_skew::parse [string map {{skew-sta: end} {}} $good_output]
 } -returnCodes error -result {OpenSTA's output has no end}
 
 test skew-3.4 {an output without the annotation report fails} -body {
-    ::skew::parse [string map {{Found 0 partially unannotated drivers.} {}} $good_output]
+    ::routed_skew::parse [string map {{Found 0 partially unannotated drivers.} {}} $good_output]
 } -returnCodes error -result {OpenSTA's output has no parasitic annotation report}
 
 test skew-3.5 {a net without parasitics fails} -body {
-    ::skew::parse [string map {{Found 0 unannotated} {Found 1 unannotated}} $good_output]
+    ::routed_skew::parse [string map {{Found 0 unannotated} {Found 1 unannotated}} $good_output]
 } -returnCodes error -match glob -result {1 drivers without parasitics*}
 
 test skew-3.6 {an arrival that is not a number fails} -body {
-    ::skew::parse [string map {{CLKB 10.09 0.13 10.09 0.13} {CLKB 10.09 INF 10.09 0.13}} $good_output]
+    ::routed_skew::parse [string map {{CLKB 10.09 0.13 10.09 0.13} {CLKB 10.09 INF 10.09 0.13}} $good_output]
 } -returnCodes error -match glob -result {no arrival at ff/CLKB*}
 
 test skew-3.7 {a flip-flop missing at one slew fails} -body {
-    ::skew::parse [string map {{heads 1 flip-flops 1} {heads 1 flip-flops 2}} $good_output]
+    ::routed_skew::parse [string map {{heads 1 flip-flops 1} {heads 1 flip-flops 2}} $good_output]
 } -returnCodes error -match glob -result {1 flip-flops at slew *, not 2}
 
 test skew-3.8 {a slew missing fails} -body {
     set lines [lsearch -all -inline -not -glob [split $good_output \n] {*arrival 0.4 *}]
-    ::skew::parse [join $lines \n]
+    ::routed_skew::parse [join $lines \n]
 } -returnCodes error -match glob -result {arrivals at slews *, not *}
 
 test skew-3.9 {a pin given twice fails} -body {
-    ::skew::parse [string map {{arrival 0.4 ff sh_dffr CLKB} {arrival 0.4 ff sh_dffr CLK}} $good_output]
+    ::routed_skew::parse [string map {{arrival 0.4 ff sh_dffr CLKB} {arrival 0.4 ff sh_dffr CLK}} $good_output]
 } -returnCodes error -match glob -result {ff/CLK twice at slew 0.4}
 
 test skew-3.10 {output after the end fails} -body {
-    ::skew::parse "$good_output\nskew-sta: end"
+    ::routed_skew::parse "$good_output\nskew-sta: end"
 } -returnCodes error -match glob -result {output after its end*}
 
 test skew-3.11 {a slew without its limit slacks fails} -body {
-    ::skew::parse [string map {{skew-sta: limits 0.4 0.0142 0.65} {}} $good_output]
+    ::routed_skew::parse [string map {{skew-sta: limits 0.4 0.0142 0.65} {}} $good_output]
 } -returnCodes error -match glob -result {Liberty limit slacks at slews *, not *}
 
 test skew-3.12 {a garbled limit line fails} -body {
-    ::skew::parse [string map {{limits 0.4 0.0142 0.65} {limits 0.4 0.0142 VIOLATED}} $good_output]
+    ::routed_skew::parse [string map {{limits 0.4 0.0142 0.65} {limits 0.4 0.0142 VIOLATED}} $good_output]
 } -returnCodes error -match glob -result {unread line: *}
 
 test skew-3.13 {a negative slack with no pin named fails} -body {
-    ::skew::parse [string map {{limits 0.4 0.0142 0.65} {limits 0.4 -0.0001 0.65}} $good_output]
+    ::routed_skew::parse [string map {{limits 0.4 0.0142 0.65} {limits 0.4 -0.0001 0.65}} $good_output]
 } -returnCodes error -result {a negative limit slack at slew 0.4, but no violator named}
 
 test skew-3.14 {a negative slack with its pin is read} -body {
     set output [string map {{skew-sta: limits 0.4 0.0142 0.65} "skew-sta: limits 0.4 -0.0001 0.65\nskew-sta: violator 0.4 head/CLK max_capacitance slack -0.0001"} $good_output]
-    set parsed [::skew::parse $output]
+    set parsed [::routed_skew::parse $output]
     list [dict get $parsed limits 0.4] [dict get $parsed violators]
 } -result {{-0.0001 0.65} {0.4 {{head/CLK max_capacitance slack -0.0001}}}}
 
