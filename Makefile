@@ -93,6 +93,11 @@ block-report: block
 	@echo "clock-phase skew at each flip-flop (block/skew.tcl):"
 	@$(RUN_SKEW); if [ $$status -gt 1 ]; then exit $$status; fi
 
+# the column energy bench at tt outside signoff, runs in build/energy
+.PHONY: energy
+energy:
+	tclsh bench/energy.tcl -corner tt_025C_1v80
+
 # characterisation on signoff's extracted netlists, then Liberty from its tables
 build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
 	@mkdir -p build/char

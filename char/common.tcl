@@ -73,6 +73,25 @@ proc ::char::netlist {cell} {
     return $netlist
 }
 
+# signoff's extraction of a kit cell from the kit's own layout, made once
+proc ::char::kit_netlist {cell} {
+    variable root
+    if {![string match sky130_fd_sc_hd__* $cell]} {
+        error "$cell is not a cell of sky130_fd_sc_hd"
+    }
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file isfile $netlist]} {
+        set here [pwd]
+        cd $root
+        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
+        cd $here
+        if {$failed || ![file isfile $netlist]} {
+            error "signoff extract signoff/shale.toml $cell wrote no netlist:\n$output"
+        }
+    }
+    return $netlist
+}
+
 # Ports of a subcircuit of a netlist, in order: the first one, or the one
 # named. Continuation lines are joined and parameters dropped.
 proc ::char::ports {netlist {cell ""}} {
@@ -96,9 +115,18 @@ proc ::char::ports {netlist {cell ""}} {
 }
 
 # Runs one deck with one thread in its own folder; returns the "name = value"
-# lines as a dict. Any error or warning line fails the run, since ngspice
-# drops some unreadable lines with only a warning.
+# lines as a dict
 proc ::char::run {folder deck} {
+    prepare $folder $deck
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>@1} message]
+    cd $here
+    return [figures $folder $failed]
+}
+
+# Writes a deck and its one-thread .spiceinit into a folder of its own
+proc ::char::prepare {folder deck} {
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
@@ -106,11 +134,17 @@ proc ::char::run {folder deck} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>@1} message]
-    cd $here
-    set channel [open [file join $folder ngspice.log]]
+}
+
+# The figures of a finished run from its log. Any error or warning line
+# fails the run, since ngspice drops some unreadable lines with only a
+# warning.
+proc ::char::figures {folder failed} {
+    set log [file join $folder ngspice.log]
+    if {![file isfile $log]} {
+        error "ngspice left no log in $folder"
+    }
+    set channel [open $log]
     set output [read $channel]
     close $channel
     set complaints [lsearch -all -inline -regexp [split $output \n] {(?i)\m(error|warning)\M}]
@@ -124,6 +158,63 @@ proc ::char::run {folder deck} {
         }
     }
     return $figures
+}
+
+# Runs decks in parallel, at most workers at a time, one thread each. jobs
+# is a list of {key folder deck}; returns a dict of key to {ok figures} or
+# {error message}, so that one failed run does not hide the others.
+proc ::char::run_all {jobs workers} {
+    variable batch
+    array unset batch
+    set batch(waiting) $jobs
+    set batch(running) 0
+    set batch(results) [dict create]
+    for {set count 0} {$count < $workers} {incr count} {
+        start_next
+    }
+    while {$batch(running)} {
+        vwait ::char::batch(running)
+    }
+    return $batch(results)
+}
+
+proc ::char::start_next {} {
+    variable batch
+    if {![llength $batch(waiting)]} {
+        return
+    }
+    set batch(waiting) [lassign $batch(waiting) job]
+    lassign $job key folder deck
+    prepare $folder $deck
+    set here [pwd]
+    cd $folder
+    set channel [open |[list env OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1] r]
+    cd $here
+    fconfigure $channel -blocking 0
+    set batch(log,$channel) ""
+    fileevent $channel readable [list ::char::finish_one $channel $key $folder]
+    incr batch(running)
+}
+
+proc ::char::finish_one {channel key folder} {
+    variable batch
+    append batch(log,$channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    set log [open [file join $folder ngspice.log] w]
+    puts -nonewline $log $batch(log,$channel)
+    close $log
+    unset batch(log,$channel)
+    if {[catch {figures $folder $failed} result]} {
+        dict set batch(results) $key [list error $result]
+    } else {
+        dict set batch(results) $key [list ok $result]
+    }
+    start_next
+    incr batch(running) -1
 }
 
 # Minimal JSON writer for dicts, lists of numbers and nested lists

@@ -4,7 +4,9 @@ Design review
 The plan went through three rounds of review: once before any drawing (R1 to
 R11), a second time by reading the plan and the specification (R12 to R15),
 and a third time after the second round's fixes, against the landed template
-and head (R16 to R20). The rows keep the numbers of the Design review of the
+and head (R16 to R20). Two more rounds followed once the flip-flops, the head
+and the routed block had landed: one on the energy and head changes (R21 to
+R25) and one from a block the project did not write (R26). The rows keep the numbers of the Design review of the
 architecture. Each row says what fails, how we answer it and what covers it
 today. A row whose test is not built yet says so, and the same item stands in
 ``signoff/pending``.
@@ -90,8 +92,10 @@ First review
      - high
      - 3 by 3 reg8 tables from shared transients, energy benches of 10
        cycles at tt only, reg8 on its own budget line.
-     - The CI budget page has each step measured on 2 cores. reg8 and the
-       energy benches are not built yet.
+     - The CI budget page has each step measured on 2 cores. The column
+       energy bench (``energy_column``) runs 2 warm-up and 8 measured cycles
+       from fixed patterns at tt only, where its rows are specified, and has
+       its own line. reg8 and the energy study are not built yet.
    * - R8
      - Textbook gate capacitance is about twice the charge a gate really
        switches, which puts a correct design at the edge of the CV² band.
@@ -99,7 +103,11 @@ First review
      - Gate capacitance is charge over swing, measured per device size.
      - ``tests/column_load.test`` counts the head's column load from
        charge-based gate capacitance and compares it with a
-       simulation. The energy cross-check is not built yet.
+       simulation. The column energy bench measures every gate and diffusion
+       size of its netlists by charge over the full swing (0.53 fF for a
+       minimum nfet gate at tt) and its switched C V² cross-check lands at
+       1.05 to 1.18 on both sides (the Column energy page). The study on
+       reg8 is not built yet.
    * - R9
      - A doubled flip-flop clock energy in Liberty is not caught, since the
        flip-flop draws almost nothing from VDD at a clock edge.
@@ -309,3 +317,110 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        template page, section Changes from the plan's starting numbers).
        At 19 sites a slice is 1 + 2 + 19 + 1 = 23 sites (10.58 um), so
        reg8 with its head row is about 9 x 10.58 x 3.40 = 323.7 um².
+
+Review of the energy and head changes
+-------------------------------------
+
+The plan gained a per-bit energy budget, paired clock columns, a shared head
+input stage with a second drive, and a column energy bench. The review reran
+the activity-0 energy decks, a pin-charge deck on the extracted sh_dffr and
+the head on its own supply. R21's poly and met1 figures were read from
+Magic's extraction table, and R25 rests on reading the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - A 2.6 fF clock pin budget is under the template's floor of about
+       2.8 fF (four minimum gates, two paired poly columns over field and the
+       met1 pin), and eight such pins overload the head's 20 fF.
+     - high
+     - Pin budget 3.0 fF, activity-0 ratio 0.55. sh_clkdrv restated for
+       about 25 fF, sh_clkdrv_2 for about 60 fF, and reg8 under sh_clkdrv_2
+       until its column is measured under sh_clkdrv's limit.
+     - Open (``plan:review:R21``). The tt Liberty gives sh_dffr 4.08 fF on
+       CLK and 4.75 fF on CLKB, and the column energy bench measures the
+       activity-0 ratio at 0.737, a listed miss of ``energy_column_ratio_a0``.
+       The redraw of sh_dffr and the heads come next.
+   * - R22
+     - Measuring a clock pin with the other phase switching cannot close
+       the routed block's skew gap: the two pins move together by about
+       0.25 fF while the stored data moves one pin by 0.45 fF.
+     - medium
+     - Each pin measured with the other phase switching at both stored
+       states, with rise and fall capacitance where they differ. The miss
+       stays open until OpenSTA and the transient agree within 30 ps at a
+       fast and a slow CK.
+     - Open (``plan:review:R22``). Each pin is still measured with the other
+       phase held, and ``tests/clocknet.test`` keeps the gap
+       (``plan:miss:clock_pin_load``).
+   * - R23
+     - Ideal CK and D sources take back half of the charge energy on every
+       fall, so the inputs are undercounted on both sides.
+     - medium
+     - CK and D through kit buffers on their own counted supply.
+     - ``energy_column`` drives CK and every D of both sides through
+       ``sky130_fd_sc_hd__buf_2`` on a counted supply. With buffers the
+       activity-0 ratio is 0.737; with ideal sources it is 0.756 (the
+       Column energy page).
+   * - R24
+     - The activity-0 hand check compared the head's charge into the pins
+       with the pin capacitances, the same quantity twice, left the data term
+       and the kit side unchecked, and moved by only 12% with the head's
+       energy counted twice.
+     - medium
+     - The switched C V² cross-check on both sides at every activity, with
+       the head's edge energy read once, and tests that double each term.
+     - ``energy_column`` compares each supply with the switched C V² of the
+       nets it charges (clock pins, head, data nodes and inputs on our side,
+       the flip-flops and inputs on the kit's), with the pins' share taken
+       off the head's supply. Rows hold each side and each judged term
+       between 0.7 and 1.4 (all met, 0.992 to 1.386). ``tests/energy.test``
+       doubles each term's switched and measured energy in turn, and each
+       doubling leaves the band. The planted fault
+       ``energy_edge_counted_twice`` counts the clock edge in both the head
+       and the pins, and signoff ``faults`` shows
+       ``energy_column_term_greatest`` failing.
+   * - R25
+     - Paired clock columns cannot all sit within two columns of lines on 5
+       and 9, because each latch needs its CLK and CLKB columns two apart
+       with the feedback's data gate between them.
+     - medium
+     - One phase's second clocked column may lie four away, or the lines
+       move closer with the head and every flip-flop in the same change.
+     - Open (``plan:review:R25``): sh_dffr is not redrawn on paired clock
+       columns yet.
+
+Found by a held-out block
+-------------------------
+
+A block netlist the project did not write (12 flip-flops of both kinds under
+the head, placed and routed with the steps of ``block/pnr.tcl``) failed
+signoff ``routed`` at review with three seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - row
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R26
+     - A 0.92 um gap between two cells breaks the n-well and leaves pfet
+       bodies on untapped well. OpenROAD also dropped vias onto li1 and met1
+       of a port beside the cell's own contact and via, because the LEF
+       writes the whole net as the port and Magic 8.3.629 writes no cut
+       layer.
+     - high
+     - sh_end fills every gap; LEF ports are the declared pin shapes with
+       the rest of the net as obstruction; cuts near ports reach the router.
+     - Open (``plan:review:R26``): sh_end, the filler step and the new LEF
+       ports are not built.

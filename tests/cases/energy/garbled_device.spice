@@ -1,0 +1,5 @@
+* a device line cut short
+.subckt cut A Y VGND VPWR
+X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 ad=0.0651 pd=0.73 as=0.0651 ps=0.73 w=0.42
+X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8 ad=0.0651 pd=0.73 as=0.0651 ps=0.73 w=0.42 l=0.15
+.ends

@@ -30,6 +30,24 @@ is in `lib/`, characterised by `char/` (the Characterisation page). The other fl
 the inverters and reg8 are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
 
+## Energy
+
+The column energy bench (`bench/energy.tcl`, signoff bench `energy_column`,
+the Column energy page) runs the extracted head with eight extracted
+`sh_dffr` beside eight extracted `sky130_fd_sc_hd__dfrtp_1`, with CK and D
+through kit buffers on a counted supply, at data activity 0, 0.5 and 1. At tt
+(`signoff sim signoff/shale.toml energy_column --corner tt_025C_1v80`):
+
+| activity | ours (fJ/cycle) | eight dfrtp_1 (fJ/cycle) | ratio | budget |
+|---|---|---|---|---|
+| 0 | 315.4 | 428.1 | 0.737 | 0.55 |
+| 0.5 | 552.3 | 664.6 | 0.831 | 0.70 |
+| 1 | 789.2 | 900.5 | 0.876 | |
+
+The budget is not met yet; both rows stand in `signoff/pending`. A switched
+C V² sum over every extracted net checks each side and each supply's share
+at every activity.
+
 ## Commands
 
     make          # every view of every cell, the Liberty and the routed block (in build/)
@@ -48,7 +66,9 @@ signoff's `routed` check takes the two from `build/block/`. `make
 block-skew` extracts the block's parasitics with OpenRCX and checks the CLK
 to CLKB skew at every flip-flop in OpenSTA against the routed-block limit
 (`block/skew.tcl`); `make test` runs it as `make routed-skew`, where the
-block's present failure is a listed miss.
+block's present failure is a listed miss. `make energy` runs the column
+energy bench at tt on its own (`tclsh bench/energy.tcl -drive ideal` drives
+the pins from ideal sources instead).
 
 ## Tools
 
@@ -73,8 +93,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `lef/` | committed LEF, rebuilt and compared in every signoff run |
 | `char/` | characterisation drivers, Liberty and specify writers |
 | `lib/` | committed Liberty, rebuilt and compared in every signoff run |
-| `bench/` | ngspice benches that signoff runs at both corners |
+| `bench/` | ngspice benches that signoff runs: vector sessions, skew shift, race margin, column head, tap, column energy |
 | `block/` | routed block: netlist, OpenROAD script, Magic GDS script, parasitics, skew check and its transient |
 | `signoff/` | configuration, locked specification, pending list |
 | `tests/` | tcltest suites, the OpenROAD rail proof and pin access test, cases and planted faults |
-| `doc/` | slice template, column head, sh_dffr, sh_dffsr, characterisation, routed block, design review, CI budget |
+| `doc/` | slice template, column head, sh_dffr, sh_dffsr, characterisation, routed block, column energy, design review, CI budget |
