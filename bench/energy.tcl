@@ -526,6 +526,7 @@ proc ::energy::deck {side drive words vdd header cells paths nets} {
     foreach {source node} [counted_sources $drive] {
         append deck [integral_lines e_$source "-v($node) * i($source)"]
     }
+
     # CLK rises with CK and CLKB with its fall; the net charge into the
     # pins around that edge is what the head's supply pays for them, and
     # it does not count ringing as the positive part of the current would
@@ -534,6 +535,7 @@ proc ::energy::deck {side drive words vdd header cells paths nets} {
         append deck [integral_lines q_clk "i(vmclk)" rising]
         append deck [integral_lines q_clkb "i(vmclkb)" falling]
     }
+
     # linearize would also take every vector made above
     set made {points last before early late dt inside wave mid}
     foreach supply [supplies $side $drive] {
@@ -546,7 +548,11 @@ proc ::energy::deck {side drive words vdd header cells paths nets} {
         lappend made rising falling q_clk q_clkb
     }
     append deck "unlet $made\nlinearize\n"
-    append deck [window_lines [expr {$from - $offset - $offset / 10}] [expr {$stop - $offset - $offset / 10}]]
+
+    # settled points from the last one before the measured cycles to the
+    # last one inside them
+    set margin [expr {$offset * 1.1}]
+    append deck [window_lines [expr {$from - $margin}] [expr {$stop - $margin}]]
     set index 0
     foreach node [dict keys $nets] {
         append deck [swing_lines up_$index $node]
@@ -679,6 +685,11 @@ proc ::energy::measured_terms {side drive figures vdd} {
         return [dict create all $total]
     }
     if {$side eq "ours"} {
+        foreach name {q_clk q_clkb} {
+            if {[{*}$get $name] <= 0} {
+                error "$name is [{*}$get $name]: the pins did not charge around the CK edge where they should rise"
+            }
+        }
         set clock [expr {$vdd * ([{*}$get q_clk] + [{*}$get q_clkb])}]
         return [dict create \
             clock $clock \

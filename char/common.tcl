@@ -62,13 +62,7 @@ proc ::char::netlist {cell} {
         error "no layout for $cell at cells/$cell/$cell.mag"
     }
     if {![file isfile $netlist] || [file mtime $layout] > [file mtime $netlist]} {
-        set here [pwd]
-        cd $root
-        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
-        cd $here
-        if {$failed || ![file isfile $netlist]} {
-            error "signoff extract signoff/shale.toml $cell wrote no netlist:\n$output"
-        }
+        extract $cell $netlist
     }
     return $netlist
 }
@@ -81,15 +75,20 @@ proc ::char::kit_netlist {cell} {
     }
     set netlist [file join $root build extracted $cell.spice]
     if {![file isfile $netlist]} {
-        set here [pwd]
-        cd $root
-        set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
-        cd $here
-        if {$failed || ![file isfile $netlist]} {
-            error "signoff extract signoff/shale.toml $cell wrote no netlist:\n$output"
-        }
+        extract $cell $netlist
     }
     return $netlist
+}
+
+proc ::char::extract {cell netlist} {
+    variable root
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/shale.toml $cell 2>@1} output]
+    cd $here
+    if {$failed || ![file isfile $netlist]} {
+        error "signoff extract signoff/shale.toml $cell wrote no netlist:\n$output"
+    }
 }
 
 # Ports of a subcircuit of a netlist, in order: the first one, or the one

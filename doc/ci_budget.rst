@@ -23,7 +23,9 @@ skew-shift and race benches, both corners       112           2
 ``make pdn``: rail proof and 5 failing cases    0.9           2
 ``make pinaccess``: OpenROAD pin access         16.0          2
 ``signoff run signoff/shale.toml``              41.9          2
-total                                           678
+column energy bench, tt only                    58.3          2
+``tests/energy.test``                           46.3          2
+total                                           783
 ==============================================  ============  =========
 
 Most of ``make tests`` is ngspice: the vector sessions on the extracted head
@@ -68,3 +70,21 @@ race-margin benches 2 min, reg8 Liberty 8 min, the signoff run with faults
 benches 4 min) are estimates until each is built, and they add up to 49
 minutes before installs (R18). The characterisation line is measured at its
 landing (R1, R7).
+
+The column energy bench (``energy_column``) line is ``taskset -c 0,1 signoff
+sim signoff/shale.toml energy_column --corner tt_025C_1v80``: six column runs
+and the device charge run, two at a time, 54.9 s inside the bench. Its rows
+are specified at tt only, so signoff runs it once in ``spec`` and once more
+for the planted fault ``energy_edge_counted_twice`` in ``faults``. The plan's
+line for the energy benches is 4 minutes. ``tests/energy.test`` runs three
+more column runs and the device run (46.3 s on 2 cores).
+
+The clean clone of the column energy bench's landing ran ``CI=true
+HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` green in 33 min 29 s, with
+``make test`` at 1979 s. The machine was slower that day: an ngspice run that
+only loads the kit's models took 9.2 s against 5.1 to 5.7 s in the design
+review, and in that run ``char/char.tcl`` took 228 s and
+``char/constraint.tcl`` 580 s, about twice the lines above. In signoff,
+``spec`` took 319 s, ``arcs`` 207 s and ``faults`` 96 s. The total is still
+inside the 60 minutes, but the next step that adds ngspice time must be
+measured against this slower figure.

@@ -23,9 +23,9 @@ it would in a block. This matters because the pins differ. Our D pin drives
 a transmission gate, so the master node behind it charges from the same
 driver, and our tt Liberty gives it 6.37 fF. The kit's D pin drives two
 gates and its Liberty gives 1.98 fF. Our CK pin is the head's 6.78 fF,
-against eight kit CLK pins of 1.79 fF each. An ideal source takes back half of the charge energy on
-every fall, so a bench driven from ideal sources undercounts the inputs on
-both sides (review R23).
+against eight kit CLK pins of 1.79 fF each. An ideal source takes back half
+of the charge energy on every fall, so a bench driven from ideal sources
+undercounts the inputs on both sides (review R23).
 
 Counting the energy
 -------------------
@@ -48,8 +48,9 @@ into the clock pins and the head's own nets.
 
 We use the kit's side extracted by ``signoff extract`` in exactly the same
 way as ours (C only, the kit's combined models), so that the two sides carry
-the same kind of wiring capacitance. The kit's Liberty would leave out the
-wire, and a schematic would leave out all of it.
+the same kind of wiring capacitance. A schematic would leave the wiring
+out, and in the first ``sh_dffr`` that was 5.0 of the 8.85 fF of clock a bit
+switches (shale-slice architecture, section Switched capacitance).
 
 Switched C V² cross-check
 -------------------------
@@ -156,8 +157,9 @@ With ideal sources
 
 With ``tclsh bench/energy.tcl -drive ideal`` the buffers go and the ideal CK
 and D sources drive the pins directly, and every source's energy is counted,
-as in the first measurement of the plan (section Switched capacitance). That
-measurement integrated 7 cycles and the bench integrates 8:
+as in the first measurement that shale-slice architecture gives (section
+Switched capacitance). That measurement integrated 7 cycles and the bench
+integrates 8:
 
 ========  ============  ============  =============
 activity  ours (fJ)     kit (fJ)      ours / kit
@@ -167,18 +169,18 @@ activity  ours (fJ)     kit (fJ)      ours / kit
 1         612.6 (610)   696.4 (688)   0.880 (0.89)
 ========  ============  ============  =============
 
-The plan's figures are in brackets, and every one is within 2%. The cross-check is
-not made with ideal sources, since a source that takes charge back on its
-fall is no supply. The buffered ratio at activity 0 is 0.737, close to the
-plan's 0.74 with CK paid at C V².
+The architecture's figures are in brackets, and every one is within 2%. The
+cross-check is not made with ideal sources, since a source that takes charge
+back on its fall is no supply. The buffered ratio at activity 0 is 0.737,
+close to the architecture's 0.74 with CK paid at C V².
 
 Tests
 -----
 
 ``tests/energy.test`` runs our side at activity 0 and 1 and the kit's at
 activity 0, and doubles the switched energy of each term in turn, then its
-measured energy: each doubled term leaves the band. The tightest case is the head
-counted twice in C V², at 0.69. It also compares the clock term with the
+measured energy: each doubled term leaves the band. The tightest case is the
+head counted twice in C V², at 0.69. It also compares the clock term with the
 Liberty's clock pins (within 10%), and fails a missing or garbled netlist, a
 pattern file whose D or Q activity is off by one toggle, a garbled pattern,
 and a side whose simulation fails. The planted fault
@@ -186,5 +188,5 @@ and a side whose simulation fails. The planted fault
 the clock edge is counted twice, and signoff's ``faults`` check finds the
 row ``energy_column_term_greatest`` failing.
 
-The bench's six runs and the device run take 37 s on 8 cores and about
-150 s on 2 (the CI budget page).
+The bench's six runs and the device run took 37 s on 8 cores and 55 s on
+2 (the CI budget page).

@@ -140,6 +140,19 @@ test energy-3.9 {rises of D follow the pattern} -body {
     lmap bit {0 1 2 3} {::energy::expected_rises $words $bit}
 } -result {2 2 2 2}
 
+test energy-3.10 {a clock pin that does not charge around its edge fails} -body {
+    ::energy::measured_terms ours buffered {e_vhead 2e-12 e_vff 1e-15 e_vbuf 4e-13 q_clk -4.7e-13 q_clkb 5.5e-13} 1.8
+} -returnCodes error -result {q_clk is -4.7e-13: the pins did not charge around the CK edge where they should rise}
+
+test energy-3.11 {the head's term is its supply less the pins' charge} -body {
+    set terms [::energy::measured_terms ours buffered {e_vhead 2e-12 e_vff 1e-15 e_vbuf 4e-13 q_clk 4e-13 q_clkb 5e-13} 1.8]
+    lmap term {clock head data inputs} {format %.3e [dict get $terms $term]}
+} -result {1.620e-12 3.800e-13 1.000e-15 4.000e-13}
+
+test energy-3.12 {a missing supply figure fails} -body {
+    ::energy::measured_terms kit buffered {e_vcell 2e-12} 1.8
+} -returnCodes error -result {the run gave no e_vbuf}
+
 # Runs of the column at tt: the head's and the data term's ratios need
 # activity 0 and 1 of our side, and the kit side is taken at activity 0
 
