@@ -47,7 +47,7 @@ proc ::energy::read_pattern {path} {
     variable bits
     variable warmup
     variable measured
-    if {![regexp {^activity_([0-9.]+)\.pat$} [file tail $path] -> named] || ![number $named]} {
+    if {![regexp {^activity_([0-9.]+)\.pat$} [file tail $path] -> named] || ![::char::number $named]} {
         error "[file tail $path]: a pattern file is named activity_A.pat"
     }
     if {![file isfile $path]} {
@@ -158,7 +158,7 @@ proc ::energy::read_netlist {path} {
                 set model [lindex $tokens 5]
                 set params [dict create]
                 foreach token [lrange $tokens 6 end] {
-                    if {![regexp {^([a-z]+)=(\S+)$} [string tolower $token] -> key value] || ![number $value]} {
+                    if {![regexp {^([a-z]+)=(\S+)$} [string tolower $token] -> key value] || ![::char::number $value]} {
                         error "$where: unreadable parameter \"$token\""
                     }
                     dict set params $key $value
@@ -179,7 +179,7 @@ proc ::energy::read_netlist {path} {
             }
             c* {
                 lassign $tokens name a b value
-                if {[llength $tokens] != 4 || ![number $value] || $value < 0} {
+                if {[llength $tokens] != 4 || ![::char::number $value] || $value < 0} {
                     error "$where: unreadable capacitor \"$line\""
                 }
                 lappend caps [list $a $b $value]
@@ -198,9 +198,12 @@ proc ::energy::read_netlist {path} {
     return $cells
 }
 
-# A finite decimal number; Tcl's own test takes nan and inf
-proc ::energy::number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+# A figure of a run, which must be there and be a number
+proc ::energy::figure {figures name {what "the run"}} {
+    if {![dict exists $figures $name] || ![::char::number [dict get $figures $name]]} {
+        error "$what gave no $name"
+    }
+    return [dict get $figures $name]
 }
 
 proc ::energy::subcircuit {cells cell path} {
@@ -255,17 +258,12 @@ proc ::energy::held {side drive} {
     variable bits
     set nodes {0 vbuf vhead vff vcell reset_b}
     if {$drive eq "buffered"} {
-        lappend nodes ck_in {*}[lmap bit [lsequence $bits] {string cat d_in $bit}]
+        lappend nodes ck_in
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            lappend nodes d_in$bit
+        }
     }
     return $nodes
-}
-
-proc ::energy::lsequence {count} {
-    set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
-    }
-    return $list
 }
 
 # Term of a node of the deck that no instance owns
@@ -634,11 +632,8 @@ proc ::energy::device_capacitance {gates diffusions figures vdd} {
     foreach {kind keys prefix} [list gate $gates qg diffusion $diffusions qt] {
         set index 0
         foreach key $keys {
-            set name $prefix$index
-            if {![dict exists $figures $name] || ![number [dict get $figures $name]]} {
-                error "the charge run gave no $name"
-            }
-            dict set result [list $kind $key] [expr {[dict get $figures $name] / $vdd}]
+            set charge [figure $figures $prefix$index "the charge run"]
+            dict set result [list $kind $key] [expr {$charge / $vdd}]
             incr index
         }
     }
@@ -668,12 +663,7 @@ proc ::energy::net_capacitance {nets devices} {
 # Measured energy of each term of a side, joules over the window, from the
 # figures of its run
 proc ::energy::measured_terms {side drive figures vdd} {
-    set get [list apply {{figures name} {
-        if {![dict exists $figures $name] || ![::energy::number [dict get $figures $name]]} {
-            error "the run gave no $name"
-        }
-        return [dict get $figures $name]
-    }} $figures]
+    set get [list figure $figures]
     if {$drive eq "ideal"} {
         set total 0.0
         foreach supply [supplies $side $drive] {
@@ -706,13 +696,10 @@ proc ::energy::switched_terms {nets capacitance figures vdd} {
     set result [dict create]
     set index 0
     dict for {node piece} $nets {
-        set name up_$index
-        if {![dict exists $figures $name] || ![number [dict get $figures $name]]} {
-            error "the run gave no $name for $node"
-        }
+        set swing [figure $figures up_$index "the run, for $node,"]
         set term [dict get $piece term]
         set sum [expr {[dict exists $result $term] ? [dict get $result $term] : 0.0}]
-        dict set result $term [expr {$sum + [dict get $capacitance $node] * $vdd * [dict get $figures $name]}]
+        dict set result $term [expr {$sum + [dict get $capacitance $node] * $vdd * $swing}]
         incr index
     }
     return $result
@@ -798,11 +785,11 @@ proc ::energy::check_stimulus {nets figures words vdd} {
     set index 0
     set wanted [dict create ck $measured]
     for {set bit 0} {$bit < $bits} {incr bit} {
-        dict set wanted d$bit [expr {[expected_rises $words $bit]}]
+        dict set wanted d$bit [expected_rises $words $bit]
     }
     foreach node [dict keys $nets] {
         if {[dict exists $wanted $node]} {
-            check_swing $node [dict get $wanted $node] [dict get $figures up_$index] $vdd
+            check_swing $node [dict get $wanted $node] [figure $figures up_$index] $vdd
             dict unset wanted $node
         }
         incr index
@@ -946,14 +933,6 @@ proc ::energy::report {results drive} {
     return $lines
 }
 
-proc ::energy::environment {name} {
-    global env
-    if {[info exists env($name)]} {
-        return $env($name)
-    }
-    return ""
-}
-
 # Netlists by cell: signoff's of the flip-flop where it passes one, else
 # signoff's extraction made here
 proc ::energy::netlists {} {
@@ -961,7 +940,7 @@ proc ::energy::netlists {} {
     variable flop
     variable kit_flop
     variable driver
-    set passed [environment SIGNOFF_NETLIST]
+    set passed [::char::environment SIGNOFF_NETLIST]
     set paths [dict create]
     dict set paths $flop [expr {$passed ne "" ? [file normalize $passed] : [::char::netlist $flop]}]
     dict set paths $head [::char::netlist $head]
@@ -979,8 +958,8 @@ proc ::energy::cores {} {
 proc ::energy::main {arguments} {
     variable activities
     set usage "usage: tclsh bench/energy.tcl ?-corner NAME? ?-drive buffered|ideal? ?-jobs N? ?-folder DIR?"
-    set options [dict create -corner [environment SIGNOFF_CORNER] -drive buffered \
-        -jobs [cores] -folder [environment SIGNOFF_DIR]]
+    set options [dict create -corner [::char::environment SIGNOFF_CORNER] -drive buffered \
+        -jobs [cores] -folder [::char::environment SIGNOFF_DIR]]
     foreach {key value} $arguments {
         if {![dict exists $options $key] || $value eq ""} {
             error $usage
@@ -1004,15 +983,15 @@ proc ::energy::main {arguments} {
     }
     set setting [::char::corner $corner]
 
-    set header [environment SIGNOFF_HEADER]
+    set header [::char::environment SIGNOFF_HEADER]
     if {$header ne ""} {
         set header ".include \"[file normalize $header]\""
-        set vdd [environment SIGNOFF_VDD]
+        set vdd [::char::environment SIGNOFF_VDD]
     } else {
         set header "[::char::models [dict get $setting process]]\n.temp [dict get $setting temp]"
         set vdd [dict get $setting vdd]
     }
-    if {![number $vdd] || $vdd <= 0} {
+    if {![::char::number $vdd] || $vdd <= 0} {
         error "VDD is '$vdd', not a voltage"
     }
     set folder [dict get $options -folder]

@@ -258,14 +258,6 @@ proc ::race::smaller {late early} {
     return [expr {$late <= $early ? $late : $early}]
 }
 
-proc ::race::setting {name} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return ""
-}
-
 # Signoff's header and netlist when it runs the bench, else the kit's
 # models and char's extraction at one of the specification's corners
 proc ::race::main {arguments} {
@@ -279,18 +271,18 @@ proc ::race::main {arguments} {
         error $usage
     }
 
-    set netlist [setting SIGNOFF_NETLIST]
+    set netlist [::char::environment SIGNOFF_NETLIST]
     if {$netlist ne "" && $corner eq ""} {
         foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_VDD} {
-            if {[setting $name] eq ""} {
+            if {[::char::environment $name] eq ""} {
                 error "SIGNOFF_NETLIST is set but $name is not"
             }
         }
-        set folder [file normalize [setting SIGNOFF_DIR]]
-        set header [file normalize [setting SIGNOFF_HEADER]]
+        set folder [file normalize [::char::environment SIGNOFF_DIR]]
+        set header [file normalize [::char::environment SIGNOFF_HEADER]]
         set netlist [file normalize $netlist]
-        set vdd [setting SIGNOFF_VDD]
-        set corner [setting SIGNOFF_CORNER]
+        set vdd [::char::environment SIGNOFF_VDD]
+        set corner [::char::environment SIGNOFF_CORNER]
         set header_lines ".include \"$header\""
     } else {
         if {$corner eq ""} {

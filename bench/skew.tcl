@@ -46,16 +46,11 @@ proc ::skew::subcircuits {netlist} {
     return [lmap {line name} [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $text] {set name}]
 }
 
-# A finite decimal number; Tcl's own test takes nan and inf
-proc ::skew::number {value} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-}
-
 # Shift of one measure: the largest move from its zero-skew value, ps
 proc ::skew::shift {zero skewed} {
     set moves {}
     foreach value [concat [list $zero] $skewed] {
-        if {![number $value]} {
+        if {![::char::number $value]} {
             error "not a number: \"$value\""
         }
         lappend moves [expr {$value - $zero}]
@@ -70,7 +65,7 @@ proc ::skew::largest {shifts} {
     }
     set worst 0
     foreach value $shifts {
-        if {![number $value]} {
+        if {![::char::number $value]} {
             error "not a number: \"$value\""
         }
         set worst [expr {max($worst, abs($value))}]
@@ -186,14 +181,6 @@ proc ::skew::worker {cell corner header netlist folder skews} {
     puts [list figures [::char::run $folder $deck]]
 }
 
-proc ::skew::environment {name} {
-    global env
-    if {[info exists env($name)]} {
-        return $env($name)
-    }
-    return ""
-}
-
 # Runs every cell at once, each in its own worker; returns {cell figures}
 proc ::skew::measure {corner folder} {
     variable cells
@@ -203,11 +190,11 @@ proc ::skew::measure {corner folder} {
     variable running 0
     variable output
     variable status
-    set header [environment SIGNOFF_HEADER]
+    set header [::char::environment SIGNOFF_HEADER]
     if {$header ne ""} {
         set header [file normalize $header]
     }
-    set passed [environment SIGNOFF_NETLIST]
+    set passed [::char::environment SIGNOFF_NETLIST]
     if {$passed ne ""} {
         set passed [file normalize $passed]
         foreach cell [subcircuits $passed] {
@@ -301,12 +288,12 @@ proc ::skew::main {arguments} {
     if {[llength $arguments]} {
         error "usage: tclsh bench/skew.tcl (the corner comes from SIGNOFF_CORNER)"
     }
-    set corner [environment SIGNOFF_CORNER]
+    set corner [::char::environment SIGNOFF_CORNER]
     if {$corner eq ""} {
         error "SIGNOFF_CORNER is not set; the bench runs under signoff"
     }
     ::char::corner $corner
-    set folder [environment SIGNOFF_DIR]
+    set folder [::char::environment SIGNOFF_DIR]
     if {$folder eq ""} {
         set folder [file join $::char::root build skew $corner]
     }

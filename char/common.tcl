@@ -91,6 +91,20 @@ proc ::char::extract {cell netlist} {
     }
 }
 
+# A finite decimal number; Tcl's own test takes nan and inf
+proc ::char::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# A variable of the environment, or "" where it is not set
+proc ::char::environment {name} {
+    global env
+    if {[info exists env($name)]} {
+        return $env($name)
+    }
+    return ""
+}
+
 # Ports of a subcircuit of a netlist, in order: the first one, or the one
 # named. Continuation lines are joined and parameters dropped.
 proc ::char::ports {netlist {cell ""}} {
@@ -121,7 +135,7 @@ proc ::char::run {folder deck} {
     cd $folder
     set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>@1} message]
     cd $here
-    return [figures $folder $failed]
+    return [log_figures $folder $failed]
 }
 
 # Writes a deck and its one-thread .spiceinit into a folder of its own
@@ -138,7 +152,7 @@ proc ::char::prepare {folder deck} {
 # The figures of a finished run from its log. Any error or warning line
 # fails the run, since ngspice drops some unreadable lines with only a
 # warning.
-proc ::char::figures {folder failed} {
+proc ::char::log_figures {folder failed} {
     set log [file join $folder ngspice.log]
     if {![file isfile $log]} {
         error "ngspice left no log in $folder"
@@ -207,7 +221,7 @@ proc ::char::finish_one {channel key folder} {
     puts -nonewline $log $batch(log,$channel)
     close $log
     unset batch(log,$channel)
-    if {[catch {figures $folder $failed} result]} {
+    if {[catch {log_figures $folder $failed} result]} {
         dict set batch(results) $key [list error $result]
     } else {
         dict set batch(results) $key [list ok $result]
