@@ -8,6 +8,39 @@ one sh_clkdrv, whose CLK and CLKB outputs are routed to all eight flip-flops
 as two ordinary signal nets. It gives the rail, pin pull-back and pin access
 rows of the Design review (R2, R3 and R15) a real block to fail in.
 
+With the redrawn sh_dffr
+------------------------
+
+sh_dffr was redrawn at 21 sites on paired clock columns (the sh_dffr page),
+and ``make block`` now places a different block. Its figures, from ``make
+block``, ``make block-report``, ``make block-skew`` and
+``tests/clocknet.test``:
+
+=====================================  =====================================
+figure                                 value
+=====================================  =====================================
+cell area with taps                    340.952 um², utilisation 0.464
+cell area without taps                 309.672 um², utilisation 0.421
+detailed router violations             0
+head load, CLK and CLKB, tt            40.5 and 42.3 fF
+worst skew at 0.9 ns CK, tt and ss     +294.5 and +349.4 ps (CLKB late)
+transient skew at second_2, 0.9 ns     +252.2 ps at tt
+largest OpenSTA to transient gap       26.5 ps in skew at 0.15 ns,
+                                       49.2 ps in arrival at 0.9 ns
+pins with a preferred access point     3 of 3, 20 of 20 and 24 of 24
+=====================================  =====================================
+
+This block fails signoff ``routed``, on the two causes of R26. The wider
+sh_dffr leaves a 0.92 um gap between first_0 and a tap in row 2, which breaks
+the n-well (nwell.2a in Magic and KLayout), and the router put a via1 on
+first_0's CLK pin closer than 0.17 um to the cell's own via1 on that line,
+which the LEF does not show (KLayout via.2). Target densities of 0.50, 0.60,
+0.65 and 0.70 instead of 0.55 fail too, on the same causes or on an L1M1
+via over a cell's mcon (ct.1_b). The failure stands in ``signoff/pending``
+(``shale:routed``) until sh_end fills the gaps and the LEF carries the cuts.
+The rest of this page describes the block as placed with the first, 19-site
+sh_dffr, which passed ``routed``.
+
 Netlist
 -------
 
@@ -220,7 +253,8 @@ Clock-phase skew
 A flip-flop sees CLK and CLKB as two separate nets, and the race-margin
 bench sets how far apart they may arrive: the routed-block limit is half the
 specification's ``dffr_race_margin``, 175 ps (R14, R17). The bench itself
-measured 359.4 ps at tt and 600 ps at ss, both with CLKB late.
+measured 356.2 ps at tt and 584.4 ps at ss with the redrawn sh_dffr (359.4 and
+600 ps with the first), both with CLKB late.
 
 ``make block-skew`` extracts the block with OpenRCX (``block/rcx.tcl``, the
 kit's ``rules.openrcx.sky130A.*.calibre`` rules, nom for tt and max for ss)

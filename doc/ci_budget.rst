@@ -88,3 +88,10 @@ review, and in that run ``char/char.tcl`` took 228 s and
 ``spec`` took 319 s, ``arcs`` 207 s and ``faults`` 96 s. The total is still
 inside the 60 minutes, but the next step that adds ngspice time must be
 measured against this slower figure.
+
+With sh_dffr redrawn on paired clock columns, ``tests/route.test`` routes
+the sh_dffr placement four times (the committed table, 95 and 96 iterations,
+and once without ``notch_free``) and the sh_dffsr placement once. One run of
+``taskset -c 0 python3 tech/route.py cells/sh_dffr/sh_dffr.route.json`` took
+23.3 s, and the same for sh_dffsr 32.7 s, so the router's share of ``make
+tests`` is about two minutes on one core.

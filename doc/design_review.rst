@@ -266,8 +266,8 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        the routed limit is half the smaller margin. 30 ps stays as the limit
        on reg8's own column. The head is resized before the 16-bit tiling.
      - The race-margin bench (``bench/race.tcl``, signoff bench
-       ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 359.4 ps late
-       at tt and 600 ps at ss, and did not fail within 1 ns early. The routed
+       ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 356.2 ps late
+       at tt and 584.4 ps at ss, and did not fail within 1 ns early. The routed
        limit is 175 ps, half the spec row ``dffr_race_margin`` (at least
        350 ps), which the smaller margin clears. The skew check on the routed
        block (R14) fails. The head drives 41.0 and 45.8 fF there against its
@@ -304,19 +304,22 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
      - Targets of 18 sites for sh_dffr and sh_dffs, and reg8's area
        restated. The DE and DEB columns and the R15 keep-outs are checked
        again in the wider cell.
-     - sh_dffr is drawn at 19 sites (8.74 by 3.40 um, ``sh_dffr.area_um2``
-       = 29.716 in signoff), one more than the target: the RESET inverter takes
-       two fingers in the middle of the p row, so that each of the two dummies
-       between its three stacks has VPWR on one side (the sh_dffr page,
-       section Layout). The DE and DEB columns moved to columns 15 and 17,
-       clear of the logic, and the track checker holds every control column
-       and the R15 keep-outs on the drawn cell. While it was being drawn the bit pitch moved
-       to ten tracks (3.40 um), because at eight tracks the band between the
-       rows held only two poly contact levels (rules ``pc.n``, ``pc.g``,
-       ``pc.p`` and ``site.height`` in ``tech/rules.tcl``, and the Slice
-       template page, section Changes from the plan's starting numbers).
-       At 19 sites a slice is 1 + 2 + 19 + 1 = 23 sites (10.58 um), so
-       reg8 with its head row is about 9 x 10.58 x 3.40 = 323.7 um².
+     - Open (``plan:review:R20``). sh_dffr was first drawn at 19 sites, one
+       more than the target, because the RESET inverter takes two fingers in
+       the middle of the p row so that each dummy between stacks has VPWR on
+       one side. Redrawn on paired clock columns it is 21 sites (9.66 by
+       3.40 um, ``sh_dffr.area_um2`` = 32.844 in signoff): its p row has four
+       stacks that end on a signal, and the router needed a second supply
+       dummy at the right end (the sh_dffr page, section Layout). The DE and
+       DEB columns sit on columns 15 and 17, and the track checker holds
+       every control column and the R15 keep-outs on the drawn cell. While the
+       first drawing was made the bit pitch moved to ten tracks (3.40 um),
+       because at eight tracks the band between the rows held only two poly
+       contact levels (rules ``pc.n``, ``pc.g``, ``pc.p`` and
+       ``site.height`` in ``tech/rules.tcl``, and the Slice template page,
+       section Changes from the plan's starting numbers). At 21 sites a
+       slice is 1 + 2 + 21 + 1 = 25 sites (11.50 um), so reg8 with its head
+       row is about 9 x 11.50 x 3.40 = 351.9 um².
 
 Review of the energy and head changes
 -------------------------------------
@@ -344,10 +347,12 @@ Magic's extraction table, and R25 rests on reading the circuit.
      - Pin budget 3.0 fF, activity-0 ratio 0.55. sh_clkdrv restated for
        about 25 fF, sh_clkdrv_2 for about 60 fF, and reg8 under sh_clkdrv_2
        until its column is measured under sh_clkdrv's limit.
-     - Open (``plan:review:R21``). The tt Liberty gives sh_dffr 4.08 fF on
-       CLK and 4.75 fF on CLKB, and the column energy bench measures the
-       activity-0 ratio at 0.737, a listed miss of ``energy_column_ratio_a0``.
-       The redraw of sh_dffr and the heads come next.
+     - Open (``plan:review:R21``). Redrawn on paired clock columns, sh_dffr
+       has 4.30 fF on CLK and 3.71 fF on CLKB in the tt Liberty (4.08 and
+       4.75 fF before), and the column energy bench measures the activity-0
+       ratio at 0.668 (0.737 before), a listed miss of
+       ``energy_column_ratio_a0``. The pins stand in ``signoff/pending``
+       against their budget; the heads come next.
    * - R22
      - Measuring a clock pin with the other phase switching cannot close
        the routed block's skew gap: the two pins move together by about
@@ -394,8 +399,19 @@ Magic's extraction table, and R25 rests on reading the circuit.
      - medium
      - One phase's second clocked column may lie four away, or the lines
        move closer with the head and every flip-flop in the same change.
-     - Open (``plan:review:R25``): sh_dffr is not redrawn on paired clock
-       columns yet.
+       Found when sh_dffr was redrawn: the four-away order cannot be drawn.
+       With CLK on 5 and 9 and CLKB on 7 and 11, both latches stand
+       CLK-first with one column between them. Master first, its n row ends
+       on D at column 7 where the slave's starts on mb at column 9. Slave
+       first, its p row ends on mb where the master's starts on D. No device
+       joins D and mb, and a dummy may not sit between two signals, so the
+       one column cannot close both stacks. sh_dffr takes the next order
+       that fits in one column: master CLK-first on 5 to 7, slave CLKB-first
+       on 9 to 11, so CLK's second column lies six away, on 11.
+     - Open (``plan:review:R25``). sh_dffr is drawn with CLK on columns 5
+       and 11 and CLKB on 7 and 9 (the sh_dffr page, section Layout), and
+       its pins miss the 3.0 fF budget (``plan:budget:sh_dffr_clock_pins``).
+       sh_dffsr is not redrawn yet.
 
 Found by a held-out block
 -------------------------
@@ -423,4 +439,7 @@ signoff ``routed`` at review with three seeds.
      - sh_end fills every gap; LEF ports are the declared pin shapes with
        the rest of the net as obstruction; cuts near ports reach the router.
      - Open (``plan:review:R26``): sh_end, the filler step and the new LEF
-       ports are not built.
+       ports are not built. Re-placed with the 21-site sh_dffr, the
+       library's own block fails ``routed`` on both causes, a 0.92 um gap
+       before a tap and a via1 beside a cell's own on the CLK pin
+       (``shale:routed`` in ``signoff/pending``).

@@ -101,7 +101,7 @@ and the pins' share of it is taken off before the head is compared (review
 R24). Specification rows hold each side's ratio at each activity between 0.7
 and 1.4, and the least and greatest judged term ratio within the same band.
 
-The head's term reads highest, about 1.39. In a scratch deck, not kept, the
+The head's term reads highest, about 1.38. In a scratch deck, not kept, the
 head alone at tt into 33.2 and 38.3 fF drew 34 to 37 fJ a cycle beyond its
 loads' C V² with CK edges from 10 to 300 ps, so the excess is not
 short-circuit current from a slow input. We put most of it down to the
@@ -119,15 +119,17 @@ From ``signoff sim signoff/shale.toml energy_column --corner tt_025C_1v80``
 ========  ======  =====  ==========  ======  =====  ==========  ===========
 activity  ours    C V²   ours ratio  kit     C V²   kit ratio   ours / kit
 ========  ======  =====  ==========  ======  =====  ==========  ===========
-0         315.4   300.9  1.048       428.1   375.9  1.139       0.737
-0.5       552.3   498.7  1.108       664.6   571.7  1.163       0.831
-1         789.2   696.2  1.133       900.5   767.0  1.175       0.876
+0         286.2   279.5  1.024       428.1   375.9  1.139       0.668
+0.5       527.1   486.4  1.084       664.6   571.4  1.163       0.793
+1         768.0   693.4  1.108       900.5   766.4  1.175       0.853
 ========  ======  =====  ==========  ======  =====  ==========  ===========
 
-The ratios of the two sides against the budget rows (``energy_column_ratio_a0``
-at most 0.55 and ``energy_column_ratio_a05`` at most 0.70) are not met, and
-stand in ``signoff/pending`` until ``sh_dffr`` is redrawn to its pin and wire
-budget.
+These are for ``sh_dffr`` redrawn on paired clock columns. The first drawing
+gave 315.4, 552.3 and 789.2 fJ (ratios 0.737, 0.831 and 0.876) in the same
+run, and the sh_dffr page compares the two. The ratios of the two sides
+against the budget rows (``energy_column_ratio_a0`` at most 0.55 and
+``energy_column_ratio_a05`` at most 0.70) are not met, and stand in
+``signoff/pending`` while ``sh_dffr`` misses its pin and wire budget.
 
 Where our side's energy goes, from the same run (share of the side's
 energy, with the term's cross-check ratio):
@@ -135,22 +137,25 @@ energy, with the term's cross-check ratio):
 ==================  ================  ================
 term                activity 0        activity 1
 ==================  ================  ================
-clock pins          230.0 fJ, 72.9%   231.7 fJ, 29.4%
-                    (0.992)           (0.999)
-head                34.6 fJ, 11.0%    34.3 fJ, 4.3%
-                    (1.386)           (not judged)
-data nodes          0.0 fJ, 0.0%      282.0 fJ, 35.7%
-                    (not judged)      (1.168)
-input buffers       50.8 fJ, 16.1%    241.2 fJ, 30.6%
-                    (1.182)           (1.217)
+clock pins          200.8 fJ, 70.2%   202.4 fJ, 26.3%
+                    (0.954)           (0.961)
+head                34.5 fJ, 12.1%    34.4 fJ, 4.5%
+                    (1.382)           (not judged)
+data nodes          -2.7 fJ, -0.9%    261.3 fJ, 34.0%
+                    (not judged)      (1.105)
+input buffers       53.5 fJ, 18.7%    270.0 fJ, 35.2%
+                    (1.254)           (1.219)
 ==================  ================  ================
 
-The clock pins are most of the energy at low activity: 230 fJ a cycle is
-8 x (4.08 + 4.75) fF x 1.8² = 229 fJ from the Liberty's pin capacitances.
-The kit side's flip-flops take 344.8 fJ at activity 0, with their clock
-inverters inside them, and its input buffers 83.3 fJ against our 50.8 fJ,
-because eight CLK pins load its CK buffer. At activity 1 our input buffers
-pay 241 fJ against the kit's 223 fJ, for our larger D pin.
+The clock pins are most of the energy at low activity: 200.8 fJ a cycle
+against 8 x (4.30 + 3.71) fF x 1.8² = 207.6 fJ from the Liberty's pin
+capacitances. At activity 0, when no data node switches, the data nodes' supply gives
+back 2.7 fJ; that term is under the 5% share at which a term is judged, and
+its cause was not looked into. The kit side's flip-flops take 344.8 fJ at activity 0, with their
+clock inverters inside them, and its input buffers 83.3 fJ against our
+53.5 fJ, because eight CLK pins load its CK buffer. At activity 1 our input
+buffers pay 270 fJ against the kit's 223 fJ, for our larger D pin (8.30 fF
+against 1.98 fF).
 
 With ideal sources
 ------------------
@@ -169,10 +174,13 @@ activity  ours (fJ)     kit (fJ)      ours / kit
 1         612.6 (610)   696.4 (688)   0.880 (0.89)
 ========  ============  ============  =============
 
-The architecture's figures are in brackets, and every one is within 2%. The
-cross-check is not made with ideal sources, since a source that takes charge
-back on its fall is no supply. The buffered ratio at activity 0 is 0.737,
-close to the architecture's 0.74 with CK paid at C V².
+The table is for the first drawing of ``sh_dffr``, which that measurement
+used. The architecture's figures are in brackets, and every one is within
+2%. The buffered ratio at activity 0 was then 0.737, close to the
+architecture's 0.74 with CK paid at C V². The redrawn ``sh_dffr`` gives
+238.9, 409.0 and 579.3 fJ with ideal sources (ratios 0.674, 0.778 and 0.832,
+same command at tt). The cross-check is not made with ideal sources, since a
+source that takes charge back on its fall is no supply.
 
 Tests
 -----

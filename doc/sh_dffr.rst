@@ -4,8 +4,8 @@ Reset flip-flop sh_dffr
 ``sh_dffr`` is a rising-edge D flip-flop with an asynchronous active-low
 reset (RESET_B low gives Q = 0), the cell that stands beside the kit's
 ``sky130_fd_sc_hd__dfrtp_1``. It takes both clock phases, CLK and CLKB, from
-the column head, so it has no clock inverters of its own. It is 19 sites wide
-(8.74 by 3.40 um) and passes signoff's drc, lvs, pex, lef, abutment, original
+the column head, so it has no clock inverters of its own. It is 21 sites wide
+(9.66 by 3.40 um) and passes signoff's drc, lvs, pex, lef, abutment, original
 and logic checks, and its vector session at tt and ss.
 
 Circuit
@@ -55,8 +55,8 @@ MPQ      pfet    s          Q, VPWR
 
 Every device is 0.42 / 0.15 um, 24 in all, and the reset inverter has two
 fingers a side (see Layout). The CDL also lists the six off dummies that close
-stacks on a signal (DN1 and DP1 beside D, DN17 and DP17 beside Q, DP10 beside
-mb and DP13 beside sb), each with its gate and outer side on the supply. The
+stacks on a signal (DN8 and DP4 beside D, DN18 and DP18 beside Q, DP8 beside
+mb and DP16 beside sb), each with its gate and outer side on the supply. The
 dummies between two supply nodes are dropped by LVS.
 
 Eight gates are clocked, four on each phase: MNF2, MNT2, MPT1 and MPS2 on CLK,
@@ -115,84 +115,136 @@ Layout
 
 The placement ``cells/sh_dffr/sh_dffr.route.json`` lists the devices by row
 and column, and ``tech/route.py`` routes it into the table
-``cells/sh_dffr/sh_dffr.tcl``; the
-.mag is drawn from the table by ``tech/draw.tcl`` (``make mag``). The
-router keeps every wire on the template's tracks, keeps the control columns
-and the D and Q keep-outs free, and accepts a route only with no spacing
-conflict left, between nets or within one. ``tests/route.test`` checks that
-the committed table is what the router writes from the placement.
+``cells/sh_dffr/sh_dffr.tcl``; the .mag is drawn from the table by
+``tech/draw.tcl`` (``make mag``). The router keeps every wire on the
+template's tracks, keeps the control columns and the D and Q keep-outs free,
+and accepts a route only with no spacing conflict left, between nets or
+within one. ``tests/route.test`` checks that the committed table is what the
+router writes from the placement.
+
+The clock lines switch twice a cycle and a data node at most once, so the
+cell is drawn for the least clock capacitance first. Each phase's four
+clocked gates sit on two poly columns that carry that phase in both rows
+(the plan's paired clock columns):
 
 =======  =============  =============  =====================================
 column   n0 gate        p0 gate        part
 =======  =============  =============  =====================================
-1        dummy          dummy          closes the stacks on D
-2        CLKB (MNT1)    CLK (MPT1)     master transmission gate, D to m
-3        mb (MNF1)      mb (MPF1)      master feedback
-4        CLK (MNF2)     CLKB (MPF2)
-5        m (MNA1)       m (MPA1)       master NAND2
-6        RESET_B (MNA2) RESET_B (MPA2)
-7        CLK (MNT2)     CLK (MPS2)     slave transmission gate (n) and
-8        sb (MNS1)      sb (MPS1)      slave feedback, in both rows
-9        CLKB (MNS2)    CLKB (MPT2)
-10       dummy          dummy          p: closes the stack on mb
-11, 12   RESET_B (MNR)  RESET_B (MPR)  reset inverter, two fingers
-13       dummy          dummy          p: closes the stack on sb
-14       s (MNO1)       s (MPO1)       slave NOR2
-15       RESET (MNO2)   RESET (MPO2)
-16       s (MNQ)        s (MPQ)        output inverter
-17       dummy          dummy          closes the stacks on Q
+1        dummy          dummy          closes the row
+2, 3     RESET_B (MNR)  RESET_B (MPR)  reset inverter, two fingers
+4        dummy          dummy          p: closes the stack on D
+5        CLK (MNF2)     CLK (MPT1)     master: feedback n, transmission p
+6        mb (MNF1)      mb (MPF1)      master feedback
+7        CLKB (MNT1)    CLKB (MPF2)    master: transmission n, feedback p
+8        dummy          dummy          n: closes D, p: closes mb
+9        CLKB (MNS2)    CLKB (MPT2)    slave: feedback n, transmission p
+10       sb (MNS1)      sb (MPS1)      slave feedback
+11       CLK (MNT2)     CLK (MPS2)     slave: transmission n, feedback p
+12       RESET_B (MNA2) RESET_B (MPA2) master NAND2
+13       m (MNA1)       m (MPA1)
+14       RESET (MNO2)   RESET (MPO2)   slave NOR2
+15       s (MNO1)       s (MPO1)
+16       dummy          dummy          p: closes the stack on sb
+17       s (MNQ)        s (MPQ)        output inverter
+18, 19   dummy          dummy          close the stacks on Q and the row
 =======  =============  =============  =====================================
 
-Columns 7 to 9 put the slave's n transmission gate under its p feedback
-and its n feedback under its p transmission gate, so CLK and CLKB each take
-one column whose poly serves both rows, and the CLKB line on column 9 runs
-straight over one of them. The master keeps its transmission gate and
-feedback in the same three columns of both rows, so D and m each join their
-n and p diffusion on one li1 wire, at the cost of two split clock columns.
+CLK and CLKB each reach their four gates through two poly columns, and the
+CLKB line on column 9 runs straight over one of its own. A latch needs its
+CLK and CLKB columns two apart with the feedback's data gate between them,
+so the master takes columns 5 to 7 and the slave 9 to 11, with one column
+between. That order puts CLK's second column on 11, six columns from its
+line: with both latches turned CLK-first (CLK on 5 and 9, CLKB on 7 and 11)
+the master's n row ends on D where the slave's starts on mb, and no single
+column can close both (the design review, R25). The CLK connection to
+column 11 runs on met2 track 4.
 
-The p row has six nodes of odd degree (D, mb, sb, RESET, Q and VPWR), so it
-holds three stacks, and the two dummies between them must each have VPWR on
-one side to tie their gates on li1. With one finger the reset inverter ends
-a stack on RESET, a signal, so it takes two fingers with RESET in the middle.
-That makes 17 gate columns and two edge columns, 19 sites against the plan's
-18 (R20). The n row needs no dummies at columns 10 and 13, but their poly
-would otherwise stop at the p row's, and a dummy between two VGND nodes costs
-nothing but its tie.
+The master's feedback gate is between its transmission gate and feedback
+device in both rows, so D enters the p row left of column 5 and the n row
+right of column 7, and m is shared between MNT1 and MNF1 in n and between
+MPT1 and MPF1 in p. The NAND2 follows the slave so that mb joins MNT2's
+drain in the n row, with RESET_B on column 12 straight under its line. The
+reset inverter fills columns 2 and 3, where the n row must end on VGND and
+the p row on VPWR before the dummy that closes D.
+
+The p row has four stacks that end on a signal (D, mb, sb and Q), each closed
+by a dummy with VPWR on its other side, and the n row two (D and Q). That
+makes 19 gate columns and two edge columns, 21 sites, two more than the
+first drawing and three more than the plan's 18 (R20). Column 19 is a second
+supply dummy after the Q dummy. Without it, at 20 sites, no route was found
+in 232 runs with other seeds, negotiation settings and contact-level hints,
+and the conflicts left were at the right end, where Q, the Q inverter's gate
+pad and the dummies' supply ties share three half columns beside the DEB
+line.
 
 The control lines sit on the template's columns: CLK on 5, CLKB on 9,
-RESET_B on 12 (over the second reset finger) and SET_B, DE and DEB kept free
-on 13, 15 and 17. D is a met2 pin on track 3 from the left edge to half
-column 4 with its via2 site on half column 3, and Q on track 5 from half
-column 33 to the right edge with its site on 35.
+RESET_B on 12 and SET_B, DE and DEB kept free on 13, 15 and 17. D is a met2
+pin on track 3 from the left edge to half column 3, where its via2 site is,
+and Q on track 5 from half column 37, its site, to the right edge. Inside the
+cell D runs on to its two diffusions on met2 tracks 5 and 2.
 
-The first placements tried kept the control columns where the template first
-put them (RESET_B 1, SET_B 3, DE 12, DEB 13). Under those six lines only 11
-of the left 28 half columns kept met1 free, and a study of a few hundred
-placements at 19 and 20 sites left three to five nets in conflict each. Moving
-RESET_B, SET_B, DE and DEB right of the head (the slice template page, section
-Control columns), letting li1 run along the contact lines, and reserving
-D's and Q's met2 only between each pin and its edge made the placement above
-route.
+The placement sets ``notch_free``, which keeps the router from leaving a
+contact line on li1, or dropping to a rail, on the half column beside a
+contact. Such li1 always leaves a notch with the contact or a conflict with
+it, and without the key the negotiation kept choosing it at the cell's right
+end. The key is off for sh_dffsr, whose table it would change. The weights
+count the clock's wire four times a data node's, its two transitions a cycle
+against half a transition at activity 0.5. The placement routed with 3 of
+24 settings (seeds 1 to 8, three settings of the negotiation). Extracted,
+the committed one (seed 8) has the least data wire of the three (9.57
+against 9.97 and 10.08 fF) and a CLK plus CLKB pin 0.04 fF above the least.
+Weights of 2 on the clock and 0.25 on the static nets, and a scratch
+variant of the router (not kept) that charged li1 beside another net's
+poly, gave no lower clock pins in the routes that passed (4.28 to 4.56 fF
+on CLK).
 
-Among nine routes of this placement without conflicts (seeds 1 to 7 with
-three settings of the negotiation), the committed one has the least extracted
-wire capacitance on CLK and CLKB together, because the clock lines switch in
-every cycle. The figures are from ``signoff extract`` at tt, summed over every
-Cw element on the net:
+Redrawn for switched capacitance
+--------------------------------
 
-====== ==========  ======================================================
-net    wire (fF)   note
-====== ==========  ======================================================
-CLK    2.19        the committed route (seed 3)
-CLKB   2.83
-m, mb, 1.45, 2.15, data nodes, switched only when D changes
-s, sb  3.65, 1.91
-====== ==========  ======================================================
+The first drawing split the master's clock columns so that D and m could
+each join their n and p diffusion on one wire. The table below compares it
+with the redrawn cell. Pin capacitance is from the tt Liberty (``make
+liberty``, char/ on the netlist of ``signoff extract signoff/shale.toml
+sh_dffr``), wire is the sum of every Cw element on the net in that netlist,
+energy is from ``signoff sim signoff/shale.toml energy_column --corner
+tt_025C_1v80`` (head and eight flip-flops, fJ a cycle) and CK to Q is the
+Liberty's CLK to Q at 0.15 ns and 5 fF, tt:
 
-The first route that passed (before clock wire entered the router's costs)
-had 2.58 and 3.44 fF on CLK and CLKB. The wire is still larger than the
-gates it serves (about 1.95 fF a phase, below), so the clock routing inside
-the cell costs more than the four clocked gates of each phase.
+==========================  ===========  ===========  ========
+figure                      first        redrawn      budget
+==========================  ===========  ===========  ========
+width                       19 sites     21 sites
+CLK pin (fF)                4.08         4.30         3.0
+CLKB pin (fF)               4.75         3.71         3.0
+CLK plus CLKB (fF)          8.83         8.01
+D pin (fF)                  6.37         8.30
+wire on m (fF)              1.45         2.37
+wire on mb (fF)             2.15         1.84
+wire on s (fF)              3.65         2.66
+wire on sb (fF)             1.91         2.71
+wire on m, mb, s, sb (fF)   9.16         9.57         5
+ours, activity 0            315.4        286.2
+ours, activity 0.5          552.3        527.1
+ours, activity 1            789.2        768.0
+eight dfrtp_1, activity 0   428.1        428.1
+eight dfrtp_1, 0.5          664.6        664.6
+eight dfrtp_1, 1            900.5        900.5
+ratio, activity 0           0.737        0.668        0.55
+ratio, activity 0.5         0.831        0.793        0.70
+CK to Q rise, fall (ps)     291, 326     267, 291
+==========================  ===========  ===========  ========
+
+The redraw takes 0.82 fF off the clock a bit, 29 fJ a cycle from the column
+at activity 0, and the cell is 2 sites (0.92 um) wider. CLKB fell by 1.04 fF
+and CLK rose by 0.22 fF, with CLK's second column six away from its line.
+Neither pin meets the 3.0 fF budget, the data wire is over its 5 fF, and
+both energy ratios miss their rows. All of these stand in
+``signoff/pending``. Much of what is left above the template's floor of
+about 2.8 fF is coupling to data wire beside the clock poly and lines: in
+the extracted netlist CLK couples 0.46 fF to m and 0.34 fF to D, and CLKB
+0.25 fF each to s and mb. The D pin grew by 1.93 fF because D now enters the
+two rows on either side of the master, which costs the D driver more at
+activity 1 (270 against 241 fJ in the column bench's input term).
 
 Clock pin capacitance
 ---------------------
@@ -209,13 +261,13 @@ at 1.8 V. The test prints, for the committed layout:
 ======  ==========  ============  ======
 pin     hand (fF)   extracted     ratio
 ======  ==========  ============  ======
-CLK     4.14        4.10          0.99
-CLKB    4.78        4.75          0.99
+CLK     4.37        4.31          0.99
+CLKB    3.73        3.71          0.99
 ======  ==========  ============  ======
 
 The band is 0.7 to 1.4, which catches a factor of 2 in either direction (a
-copy with the CLK wire doubled gives 1.50). Two more minimum gates on CLK
-give 1.24 and are not caught; that miss is listed in ``signoff/pending``.
+copy with the CLK wire doubled gives 1.52). Two more minimum gates on CLK
+give 1.23 and are not caught; that miss is listed in ``signoff/pending``.
 
 Clock skew
 ----------
@@ -224,14 +276,15 @@ The Liberty assumes CLK and CLKB switch together. In a block they are two
 nets, and their skew moves the flip-flop's timing. The signoff bench ``skew``
 (``bench/skew.tcl``) moves CLKB 30 ps early and late at 0.15 ns slews and
 2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.9 ps at tt and
-15.5 ps at ss, setup by 27.0 and 26.3 ps and hold by 31.0 and 30.2 ps
+15.5 ps at ss, setup by 27.3 and 27.4 ps and hold by 31.3 and 29.9 ps
 (``signoff sim signoff/shale.toml skew --corner`` at each corner). A block
 that keeps CLK and CLKB within 30 ps of each other at every flip-flop should
 add these shifts to its clock uncertainty (setup and hold checks). Faster
 clock edges give larger shifts than this one grid point shows.
 
 Two sh_dffr with Q1 driving D2 (the signoff bench ``race_sh_dffr``) still
-work with CLKB 359.4 ps late at tt and 600 ps at ss, and did not fail with
+work with CLKB 356.2 ps late at tt and 584.4 ps at ss (359.4 and 600 ps for
+the first drawing), and did not fail with
 CLKB up to 1 ns early. A routed block is held to 175 ps, half the
 specification's floor on that margin: CLK and CLKB must arrive within 175 ps
 of each other at every flip-flop. ``make block-skew``

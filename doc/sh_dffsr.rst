@@ -199,14 +199,14 @@ The Liberty assumes CLK and CLKB switch together. In a block they are two
 nets, and their skew moves the flip-flop's timing. The signoff bench ``skew``
 (``bench/skew.tcl``) moves CLKB 30 ps early and late at 0.15 ns slews and
 2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.9 ps at tt and
-15.5 ps at ss, setup by 27.0 and 26.3 ps and hold by 31.0 and 30.2 ps
+15.5 ps at ss, setup by 27.3 and 27.4 ps and hold by 31.3 and 29.9 ps
 (``signoff sim signoff/shale.toml skew --corner`` at each corner). A block
 that keeps CLK and CLKB within 30 ps of each other at every flip-flop should
 add these shifts to its clock uncertainty (setup and hold checks). Faster
 clock edges give larger shifts than this one grid point shows.
 
 Two sh_dffr with Q1 driving D2 (the signoff bench ``race_sh_dffr``) still
-work with CLKB 359.4 ps late at tt and 600 ps at ss, and did not fail with
+work with CLKB 356.2 ps late at tt and 584.4 ps at ss, and did not fail with
 CLKB up to 1 ns early. A routed block is held to 175 ps, half the
 specification's floor on that margin: CLK and CLKB must arrive within 175 ps
 of each other at every flip-flop. The chain

@@ -150,7 +150,8 @@ lines within the left 14 sites. Under them only 11 of the first 28 half
 columns kept met1 free, and no routing of sh_dffr was found at 19 or 20
 sites (the sh_dffr page, section Layout). With RESET_B over the reset gates and
 SET_B, DE and DEB at the right end, the master and slave latches keep met1
-free between the clock columns, and sh_dffr routes at 19 sites.
+free between the clock columns, and the first sh_dffr routed at 19 sites.
+Redrawn on paired clock columns it is 21 sites wide (the sh_dffr page).
 
 D and Q are reached by the router with a via2 from met3. The router's via2
 has 0.28 by 0.37 um of met2, which leaves 0.13 um to a wire on the next
@@ -205,10 +206,10 @@ signals use met2 tracks 2 to 8 and all three contact levels, and it needs
 stands at ten tracks (3.40 um) for every flip-flop.
 
 The taller pitch raises the area by a quarter, and the flip-flops came out
-wider than the plan's targets (19 sites for sh_dffr against 18, 26 for
+wider than the plan's targets (21 sites for sh_dffr against 18, 26 for
 sh_dffsr against 22). reg8 tiles sh_dffr and sh_dffs, so with sh_dffs no
-wider than sh_dffr a slice is 1 + 2 + 19 + 1 = 23 sites (10.58 um), and reg8
-with its head row is about 9 x 10.58 x 3.40 = 324 um², against the plan's
+wider than sh_dffr a slice is 1 + 2 + 21 + 1 = 25 sites (11.50 um), and reg8
+with its head row is about 9 x 11.50 x 3.40 = 352 um², against the plan's
 9 x 10.12 x 2.72 = 248 um².
 
 The plan put nwell, nsdm and psdm on one line at y = 1.36. The n-well edge is

@@ -244,8 +244,8 @@ library ("shale_ss_100C_1v60") {
     }
 
     cell ("sh_dffr") {
-        area : 29.7160000000;
-        cell_leakage_power : 1.3202575000;
+        area : 32.8440000000;
+        cell_leakage_power : 1.3202600000;
         leakage_power () {
             when : "!CLK & CLKB & !D & !Q & RESET_B";
             value : 1.4471400000;
@@ -260,7 +260,7 @@ library ("shale_ss_100C_1v60") {
         }
         leakage_power () {
             when : "CLK & !CLKB & D & Q & RESET_B";
-            value : 1.0592800000;
+            value : 1.0592900000;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -292,16 +292,16 @@ library ("shale_ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.0040100500;
+            capacitance : 0.0042282800;
             max_transition : 1.0000000000;
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0007394670, 0.0007550580, 0.0007964810, 0.0008354260, 0.0008949150");
+                    values ("0.0001114950, 0.0001523320, 0.0002320950, 0.0003024720, 0.0003895330");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0008370060, -0.0008518060, -0.0008637430, -0.0008726680, -0.0008656690");
+                    values ("-0.0004425050, -0.0004553950, -0.0004482220, -0.0004356790, -0.0004019250");
                 }
             }
         }
@@ -310,7 +310,7 @@ library ("shale_ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.0046864900;
+            capacitance : 0.0036415100;
             max_transition : 1.0000000000;
         }
         pin ("D") {
@@ -318,28 +318,28 @@ library ("shale_ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0064405600;
+            capacitance : 0.0083716900;
             max_transition : 1.0000000000;
             internal_power () {
                 when : "!CLK & CLKB & RESET_B";
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0004203610, -0.0005562900, -0.0008985180, -0.0012005500, -0.0012165900");
+                    values ("-0.0011247500, -0.0011751200, -0.0015154500, -0.0018379500, -0.0018072600");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0145480000, 0.0144614000, 0.0140865000, 0.0139509000, 0.0141283000");
+                    values ("0.0142822000, 0.0141977000, 0.0138691000, 0.0137021000, 0.0138753000");
                 }
             }
             internal_power () {
                 when : "CLK & !CLKB & RESET_B";
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0015629000, -0.0015164300, -0.0015149200, -0.0015147100, -0.0015148900");
+                    values ("-0.0017210800, -0.0016803300, -0.0016784700, -0.0016782800, -0.0016783600");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0015124200, 0.0014865100, 0.0015043800, 0.0015127100, 0.0015142800");
+                    values ("0.0016353400, 0.0016654000, 0.0016729000, 0.0016753300, 0.0016775500");
                 }
             }
             timing () {
@@ -348,16 +348,16 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.2271000000, 0.1955000000, 0.4226000000", \
-                        "0.2709000000, 0.2399000000, 0.4680000000", \
-                        "0.6094000000, 0.5810000000, 0.8597000000");
+                    values ("0.2464000000, 0.2177000000, 0.4655000000", \
+                        "0.2865000000, 0.2586000000, 0.5059000000", \
+                        "0.6385000000, 0.6128000000, 0.8845000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.2111000000, 0.1616000000, 0.3387000000", \
-                        "0.2646000000, 0.2166000000, 0.4082000000", \
-                        "0.6537000000, 0.6006000000, 0.8927000000");
+                    values ("0.2275000000, 0.1782000000, 0.3730000000", \
+                        "0.2804000000, 0.2330000000, 0.4393000000", \
+                        "0.6807000000, 0.6337000000, 0.9154000000");
                 }
             }
             timing () {
@@ -366,16 +366,16 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("-0.0295000000, -0.1137000000, -0.3823000000", \
-                        "-0.0125000000, -0.1434000000, -0.4256000000", \
-                        "0.2637000000, -0.1068000000, -0.8016000000");
+                    values ("-0.0255000000, -0.1087000000, -0.4029000000", \
+                        "0.0151000000, -0.1227000000, -0.4413000000", \
+                        "0.3822000000, 0.0851000000, -0.7910000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("-0.0277000000, -0.0908000000, -0.2756000000", \
-                        "-0.0604000000, -0.1451000000, -0.3438000000", \
-                        "0.1217000000, -0.1365000000, -0.8188000000");
+                    values ("-0.0306000000, -0.0941000000, -0.2898000000", \
+                        "-0.0618000000, -0.1463000000, -0.3547000000", \
+                        "0.1610000000, -0.0863000000, -0.8149000000");
                 }
             }
         }
@@ -384,7 +384,7 @@ library ("shale_ss_100C_1v60") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0059808700;
+            capacitance : 0.0063004400;
             max_transition : 1.0000000000;
             timing () {
                 related_pin : "CLK";
@@ -392,9 +392,9 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1116000000, 0.0531000000, -0.0942000000", \
-                        "0.1611000000, 0.1055000000, -0.0414000000", \
-                        "0.5305000000, 0.4595000000, 0.2454000000");
+                    values ("0.1179000000, 0.0611000000, -0.0797000000", \
+                        "0.1632000000, 0.1113000000, -0.0266000000", \
+                        "0.5393000000, 0.4602000000, 0.2711000000");
                 }
             }
             timing () {
@@ -403,9 +403,9 @@ library ("shale_ss_100C_1v60") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("-0.0073000000, 0.0430000000, 0.1853000000", \
-                        "-0.0526000000, -0.0091000000, 0.1383000000", \
-                        "-0.2400000000, -0.1890000000, -0.0280000000");
+                    values ("-0.0026000000, 0.0582000000, 0.2296000000", \
+                        "-0.0418000000, 0.0046000000, 0.1818000000", \
+                        "-0.2179000000, -0.1703000000, 0.0034000000");
                 }
             }
         }
@@ -420,20 +420,20 @@ library ("shale_ss_100C_1v60") {
                 rise_power ("power_outputs_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0170472000, 0.0171249000, 0.0172457000, 0.0173247000, 0.0131120000", \
-                        "0.0170039000, 0.0170660000, 0.0171899000, 0.0172728000, 0.0132283000", \
-                        "0.0170775000, 0.0171559000, 0.0172750000, 0.0173570000, 0.0136272000", \
-                        "0.0171602000, 0.0172305000, 0.0173156000, 0.0173920000, 0.0144532000", \
-                        "0.0174656000, 0.0174957000, 0.0175406000, 0.0176049000, 0.0163179000");
+                    values ("0.0159815000, 0.0160160000, 0.0161047000, 0.0161574000, 0.0127601000", \
+                        "0.0158656000, 0.0159198000, 0.0160006000, 0.0160526000, 0.0127974000", \
+                        "0.0159450000, 0.0159941000, 0.0160708000, 0.0161265000, 0.0131309000", \
+                        "0.0159555000, 0.0159747000, 0.0160313000, 0.0160803000, 0.0137264000", \
+                        "0.0161437000, 0.0161465000, 0.0161751000, 0.0162075000, 0.0152132000");
                 }
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0196752000, 0.0197522000, 0.0198832000, 0.0199998000, 0.0200641000", \
-                        "0.0197081000, 0.0197820000, 0.0199020000, 0.0200086000, 0.0200675000", \
-                        "0.0195615000, 0.0196169000, 0.0197446000, 0.0198635000, 0.0199377000", \
-                        "0.0194184000, 0.0194586000, 0.0195476000, 0.0196502000, 0.0197368000", \
-                        "0.0194130000, 0.0194084000, 0.0194458000, 0.0195221000, 0.0196220000");
+                    values ("0.0187212000, 0.0187505000, 0.0188333000, 0.0189059000, 0.0189569000", \
+                        "0.0186427000, 0.0187172000, 0.0187899000, 0.0188599000, 0.0189104000", \
+                        "0.0185440000, 0.0185663000, 0.0186449000, 0.0187179000, 0.0187701000", \
+                        "0.0183425000, 0.0183510000, 0.0184124000, 0.0184821000, 0.0185470000", \
+                        "0.0183055000, 0.0183180000, 0.0183412000, 0.0183913000, 0.0184579000");
                 }
             }
             timing () {
@@ -443,38 +443,38 @@ library ("shale_ss_100C_1v60") {
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.2747970000, 0.3196240000, 0.3939600000, 0.5014460000, 0.7031530000", \
-                        "0.2917710000, 0.3366460000, 0.4112590000, 0.5193710000, 0.7214220000", \
-                        "0.3331660000, 0.3780280000, 0.4525620000, 0.5608310000, 0.7630490000", \
-                        "0.4365040000, 0.4807350000, 0.5546130000, 0.6626260000, 0.8648540000", \
-                        "0.6387960000, 0.6841020000, 0.7585790000, 0.8669430000, 1.0690500000");
+                    values ("0.2429330000, 0.2838460000, 0.3528230000, 0.4538060000, 0.6490490000", \
+                        "0.2592110000, 0.3001650000, 0.3692840000, 0.4709280000, 0.6666340000", \
+                        "0.3000090000, 0.3409050000, 0.4098930000, 0.5117080000, 0.7077040000", \
+                        "0.4024750000, 0.4427940000, 0.5112560000, 0.6129100000, 0.8090440000", \
+                        "0.5907150000, 0.6327680000, 0.7025600000, 0.8053290000, 1.0021900000");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.3525900000, 0.3939280000, 0.4570190000, 0.5430510000, 0.6726030000", \
-                        "0.3689330000, 0.4109800000, 0.4751320000, 0.5618090000, 0.6917730000", \
-                        "0.4097330000, 0.4520170000, 0.5168390000, 0.6040270000, 0.7343260000", \
-                        "0.5253510000, 0.5673890000, 0.6323160000, 0.7197920000, 0.8503720000", \
-                        "0.7792690000, 0.8218040000, 0.8869940000, 0.9745550000, 1.1053500000");
+                    values ("0.3017710000, 0.3386060000, 0.3952090000, 0.4741500000, 0.6026650000", \
+                        "0.3182830000, 0.3555670000, 0.4131910000, 0.4930190000, 0.6221060000", \
+                        "0.3598050000, 0.3970610000, 0.4552160000, 0.5356790000, 0.6651770000", \
+                        "0.4757750000, 0.5125890000, 0.5706660000, 0.6514420000, 0.7811340000", \
+                        "0.7145090000, 0.7527810000, 0.8123140000, 0.8941020000, 1.0242200000");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.1068290000, 0.1480790000, 0.2256500000, 0.3586450000, 0.6193260000", \
-                        "0.1067510000, 0.1483450000, 0.2266140000, 0.3598170000, 0.6200930000", \
-                        "0.1066560000, 0.1482800000, 0.2269400000, 0.3603790000, 0.6206100000", \
-                        "0.1052720000, 0.1473670000, 0.2267480000, 0.3606370000, 0.6209110000", \
-                        "0.1157440000, 0.1546290000, 0.2316130000, 0.3636610000, 0.6222330000");
+                    values ("0.0971656000, 0.1361470000, 0.2105430000, 0.3415550000, 0.6073930000", \
+                        "0.0972089000, 0.1364160000, 0.2114070000, 0.3427960000, 0.6084840000", \
+                        "0.0970593000, 0.1362520000, 0.2116320000, 0.3433360000, 0.6090580000", \
+                        "0.0960137000, 0.1355850000, 0.2114870000, 0.3435730000, 0.6093360000", \
+                        "0.1066870000, 0.1433660000, 0.2171440000, 0.3477940000, 0.6115020000");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.1103750000, 0.1376840000, 0.1881160000, 0.2539370000, 0.3622770000", \
-                        "0.1117490000, 0.1396590000, 0.1904640000, 0.2558580000, 0.3634460000", \
-                        "0.1119300000, 0.1407870000, 0.1921060000, 0.2572830000, 0.3642660000", \
-                        "0.1109850000, 0.1407330000, 0.1927980000, 0.2580000000, 0.3646630000", \
-                        "0.1172480000, 0.1455880000, 0.1961370000, 0.2599950000, 0.3655520000");
+                    values ("0.0936225000, 0.1183940000, 0.1657640000, 0.2357970000, 0.3485500000", \
+                        "0.0942708000, 0.1201560000, 0.1681860000, 0.2381040000, 0.3499810000", \
+                        "0.0941557000, 0.1206530000, 0.1695410000, 0.2395810000, 0.3509630000", \
+                        "0.0926279000, 0.1197880000, 0.1697150000, 0.2401350000, 0.3512800000", \
+                        "0.1010280000, 0.1272240000, 0.1755580000, 0.2440020000, 0.3531040000");
                 }
             }
             timing () {
@@ -484,20 +484,20 @@ library ("shale_ss_100C_1v60") {
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.5681490000, 0.6035640000, 0.6572840000, 0.7267780000, 0.8377890000", \
-                        "0.5842630000, 0.6196530000, 0.6734030000, 0.7428940000, 0.8540970000", \
-                        "0.6293660000, 0.6647470000, 0.7185410000, 0.7880440000, 0.8996120000", \
-                        "0.7105320000, 0.7459400000, 0.7997590000, 0.8692930000, 0.9812550000", \
-                        "0.9115840000, 0.9466770000, 0.9991640000, 1.0667300000, 1.1761400000");
+                    values ("0.5503050000, 0.5822980000, 0.6311860000, 0.6952270000, 0.8000880000", \
+                        "0.5660200000, 0.5979820000, 0.6468920000, 0.7109130000, 0.8159020000", \
+                        "0.6100340000, 0.6419730000, 0.6908940000, 0.7549280000, 0.8601510000", \
+                        "0.6983890000, 0.7303080000, 0.7792270000, 0.8432710000, 0.9487570000", \
+                        "0.8781210000, 0.9128790000, 0.9638890000, 1.0289300000, 1.1345700000");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0931492000, 0.1164420000, 0.1556290000, 0.2132400000, 0.3202550000", \
-                        "0.0930942000, 0.1163620000, 0.1556020000, 0.2132340000, 0.3202280000", \
-                        "0.0931020000, 0.1163650000, 0.1556330000, 0.2131850000, 0.3200900000", \
-                        "0.0931536000, 0.1164110000, 0.1556390000, 0.2131930000, 0.3198880000", \
-                        "0.0975127000, 0.1179830000, 0.1535030000, 0.2076440000, 0.3112700000");
+                    values ("0.0808453000, 0.1028970000, 0.1406850000, 0.1967520000, 0.3021320000", \
+                        "0.0808467000, 0.1028450000, 0.1407120000, 0.1967190000, 0.3020520000", \
+                        "0.0808228000, 0.1028130000, 0.1407000000, 0.1967110000, 0.3019360000", \
+                        "0.0808224000, 0.1028130000, 0.1406970000, 0.1967060000, 0.3018240000", \
+                        "0.0962312000, 0.1161120000, 0.1499890000, 0.2014820000, 0.3018490000");
                 }
             }
         }

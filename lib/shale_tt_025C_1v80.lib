@@ -244,23 +244,23 @@ library ("shale_tt_025C_1v80") {
     }
 
     cell ("sh_dffr") {
-        area : 29.7160000000;
-        cell_leakage_power : 0.1986257500;
+        area : 32.8440000000;
+        cell_leakage_power : 0.1986275000;
         leakage_power () {
             when : "!CLK & CLKB & !D & !Q & RESET_B";
-            value : 0.2144210000;
+            value : 0.2144230000;
         }
         leakage_power () {
             when : "!CLK & CLKB & D & Q & RESET_B";
-            value : 0.1795710000;
+            value : 0.1795730000;
         }
         leakage_power () {
             when : "CLK & !CLKB & !D & !Q & RESET_B";
-            value : 0.2362810000;
+            value : 0.2362820000;
         }
         leakage_power () {
             when : "CLK & !CLKB & D & Q & RESET_B";
-            value : 0.1642300000;
+            value : 0.1642320000;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -292,16 +292,16 @@ library ("shale_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.0040818800;
+            capacitance : 0.0043006700;
             max_transition : 1.0000000000;
             internal_power () {
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0009674090, 0.0009617740, 0.0010335100, 0.0010869000, 0.0010784200");
+                    values ("0.0003848850, 0.0003459240, 0.0003760030, 0.0004471000, 0.0003791320");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0010244100, -0.0010820800, -0.0010982800, -0.0011153700, -0.0011022700");
+                    values ("-0.0005270050, -0.0005619040, -0.0005630490, -0.0005395380, -0.0005073930");
                 }
             }
         }
@@ -310,7 +310,7 @@ library ("shale_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.0047530600;
+            capacitance : 0.0037083600;
             max_transition : 1.0000000000;
         }
         pin ("D") {
@@ -318,28 +318,28 @@ library ("shale_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0063676100;
+            capacitance : 0.0082974400;
             max_transition : 1.0000000000;
             internal_power () {
                 when : "!CLK & CLKB & RESET_B";
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0003550990, -0.0008603800, -0.0014585000, -0.0013148700, -0.0005497420");
+                    values ("-0.0012904500, -0.0015621600, -0.0022484800, -0.0021027700, -0.0012042000");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0182637000, 0.0180170000, 0.0174891000, 0.0175032000, 0.0180694000");
+                    values ("0.0178038000, 0.0176484000, 0.0171359000, 0.0171738000, 0.0177295000");
                 }
             }
             internal_power () {
                 when : "CLK & !CLKB & RESET_B";
                 rise_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("-0.0018864700, -0.0018290300, -0.0018279000, -0.0018278000, -0.0018282600");
+                    values ("-0.0020879000, -0.0020361300, -0.0020349500, -0.0020347300, -0.0020351300");
                 }
                 fall_power ("power_inputs_5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
-                    values ("0.0017897800, 0.0017989400, 0.0018180200, 0.0018252100, 0.0018275200");
+                    values ("0.0019676000, 0.0020189600, 0.0020284300, 0.0020315900, 0.0020341100");
                 }
             }
             timing () {
@@ -348,16 +348,16 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1241000000, 0.1302000000, 0.3449000000", \
-                        "0.1696000000, 0.1767000000, 0.3997000000", \
-                        "0.3908000000, 0.3783000000, 0.7928000000");
+                    values ("0.1362000000, 0.1418000000, 0.3819000000", \
+                        "0.1780000000, 0.1852000000, 0.4313000000", \
+                        "0.4191000000, 0.4047000000, 0.8123000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.1496000000, 0.1093000000, 0.1879000000", \
-                        "0.2010000000, 0.1640000000, 0.2693000000", \
-                        "0.5314000000, 0.4572000000, 0.7817000000");
+                    values ("0.1572000000, 0.1182000000, 0.2156000000", \
+                        "0.2083000000, 0.1726000000, 0.2940000000", \
+                        "0.5591000000, 0.4770000000, 0.7974000000");
                 }
             }
             timing () {
@@ -366,16 +366,16 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("-0.0222000000, -0.0995000000, -0.3123000000", \
-                        "0.0025000000, -0.1346000000, -0.3663000000", \
-                        "0.2365000000, -0.1100000000, -0.7461000000");
+                    values ("-0.0195000000, -0.1011000000, -0.3330000000", \
+                        "0.0262000000, -0.1263000000, -0.3813000000", \
+                        "0.3677000000, -0.0305000000, -0.7379000000");
                 }
                 fall_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("-0.0202000000, -0.0654000000, -0.1227000000", \
-                        "-0.0436000000, -0.1279000000, -0.2038000000", \
-                        "0.0789000000, -0.1846000000, -0.7075000000");
+                    values ("-0.0224000000, -0.0710000000, -0.1357000000", \
+                        "-0.0463000000, -0.1303000000, -0.2140000000", \
+                        "0.1074000000, -0.1739000000, -0.6993000000");
                 }
             }
         }
@@ -384,7 +384,7 @@ library ("shale_tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0060517200;
+            capacitance : 0.0063648900;
             max_transition : 1.0000000000;
             timing () {
                 related_pin : "CLK";
@@ -392,9 +392,9 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.0534000000, 0.0133000000, 0.0093000000", \
-                        "0.1018000000, 0.0613000000, 0.0536000000", \
-                        "0.4932000000, 0.3471000000, 0.2647000000");
+                    values ("0.0553000000, 0.0152000000, 0.0252000000", \
+                        "0.1026000000, 0.0644000000, 0.0706000000", \
+                        "0.5016000000, 0.3453000000, 0.2841000000");
                 }
             }
             timing () {
@@ -403,9 +403,9 @@ library ("shale_tt_025C_1v80") {
                 rise_constraint ("constraint_3x3") {
                     index_1 ("0.0100000000, 0.1500000000, 1.0000000000");
                     index_2 ("0.0100000000, 0.1500000000, 1.0000000000");
-                    values ("0.0009000000, 0.0306000000, 0.0748000000", \
-                        "-0.0371000000, -0.0063000000, 0.0429000000", \
-                        "-0.1268000000, -0.0801000000, -0.0103000000");
+                    values ("0.0078000000, 0.0444000000, 0.1101000000", \
+                        "-0.0278000000, 0.0052000000, 0.0767000000", \
+                        "-0.1092000000, -0.0664000000, 0.0156000000");
                 }
             }
         }
@@ -420,20 +420,20 @@ library ("shale_tt_025C_1v80") {
                 rise_power ("power_outputs_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0211921000, 0.0212178000, 0.0213729000, 0.0215631000, 0.0212176000", \
-                        "0.0211138000, 0.0212433000, 0.0213773000, 0.0215698000, 0.0212640000", \
-                        "0.0213881000, 0.0214313000, 0.0215902000, 0.0217462000, 0.0214946000", \
-                        "0.0214889000, 0.0214545000, 0.0215524000, 0.0216686000, 0.0215590000", \
-                        "0.0223890000, 0.0223403000, 0.0223719000, 0.0224215000, 0.0224684000");
+                    values ("0.0194769000, 0.0195728000, 0.0196463000, 0.0197777000, 0.0194399000", \
+                        "0.0196987000, 0.0198135000, 0.0199146000, 0.0200382000, 0.0197313000", \
+                        "0.0198459000, 0.0198760000, 0.0199722000, 0.0200697000, 0.0198166000", \
+                        "0.0199692000, 0.0198765000, 0.0198702000, 0.0199503000, 0.0198241000", \
+                        "0.0206835000, 0.0207145000, 0.0206826000, 0.0207076000, 0.0207181000");
                 }
                 fall_power ("power_outputs_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0254212000, 0.0254756000, 0.0255332000, 0.0256263000, 0.0257098000", \
-                        "0.0254927000, 0.0255099000, 0.0255575000, 0.0256455000, 0.0257153000", \
-                        "0.0252536000, 0.0252613000, 0.0253973000, 0.0255123000, 0.0256220000", \
-                        "0.0252273000, 0.0251892000, 0.0252582000, 0.0253509000, 0.0254817000", \
-                        "0.0268909000, 0.0267192000, 0.0265821000, 0.0265750000, 0.0266343000");
+                    values ("0.0237524000, 0.0236582000, 0.0237480000, 0.0237942000, 0.0238311000", \
+                        "0.0238876000, 0.0238328000, 0.0239032000, 0.0239375000, 0.0239782000", \
+                        "0.0237111000, 0.0238028000, 0.0238244000, 0.0239019000, 0.0239628000", \
+                        "0.0236668000, 0.0237148000, 0.0237121000, 0.0237762000, 0.0238462000", \
+                        "0.0253771000, 0.0253291000, 0.0252295000, 0.0252073000, 0.0252361000");
                 }
             }
             timing () {
@@ -443,38 +443,38 @@ library ("shale_tt_025C_1v80") {
                 cell_rise ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.1599690000, 0.1890870000, 0.2385070000, 0.3124420000, 0.4532890000", \
-                        "0.1750740000, 0.2042150000, 0.2537400000, 0.3278600000, 0.4687850000", \
-                        "0.2127800000, 0.2417980000, 0.2910930000, 0.3651010000, 0.5059880000", \
-                        "0.2922600000, 0.3209190000, 0.3698500000, 0.4436090000, 0.5842990000", \
-                        "0.4002760000, 0.4317610000, 0.4825440000, 0.5575800000, 0.6987820000");
+                    values ("0.1418660000, 0.1686000000, 0.2147020000, 0.2843880000, 0.4215080000", \
+                        "0.1566740000, 0.1834200000, 0.2295800000, 0.2994980000, 0.4367310000", \
+                        "0.1942430000, 0.2208030000, 0.2667310000, 0.3366200000, 0.4739120000", \
+                        "0.2680600000, 0.2946830000, 0.3407080000, 0.4107590000, 0.5480340000", \
+                        "0.3639330000, 0.3932480000, 0.4410430000, 0.5123510000, 0.6507470000");
                 }
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.2009630000, 0.2283620000, 0.2695820000, 0.3243720000, 0.4066050000", \
-                        "0.2152880000, 0.2432410000, 0.2852870000, 0.3405440000, 0.4230960000", \
-                        "0.2556640000, 0.2835330000, 0.3258410000, 0.3813850000, 0.4640930000", \
-                        "0.3756330000, 0.4023040000, 0.4439000000, 0.4992190000, 0.5818790000", \
-                        "0.5869650000, 0.6177230000, 0.6638720000, 0.7227660000, 0.8081900000");
+                    values ("0.1711330000, 0.1957650000, 0.2329410000, 0.2833120000, 0.3646520000", \
+                        "0.1859220000, 0.2107770000, 0.2487500000, 0.2997840000, 0.3815470000", \
+                        "0.2279430000, 0.2525200000, 0.2905770000, 0.3418900000, 0.4238010000", \
+                        "0.3462670000, 0.3696550000, 0.4067630000, 0.4578140000, 0.5394940000", \
+                        "0.5390240000, 0.5672820000, 0.6102300000, 0.6660460000, 0.7516730000");
                 }
                 rise_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0675575000, 0.0964194000, 0.1522650000, 0.2484320000, 0.4387090000", \
-                        "0.0677405000, 0.0964783000, 0.1524940000, 0.2488640000, 0.4389500000", \
-                        "0.0671613000, 0.0962805000, 0.1526350000, 0.2491310000, 0.4391820000", \
-                        "0.0687421000, 0.0971997000, 0.1533930000, 0.2496290000, 0.4394300000", \
-                        "0.0830264000, 0.1088600000, 0.1617480000, 0.2554280000, 0.4425810000");
+                    values ("0.0618863000, 0.0893994000, 0.1429950000, 0.2383170000, 0.4319200000", \
+                        "0.0619548000, 0.0895387000, 0.1432900000, 0.2387110000, 0.4322730000", \
+                        "0.0617814000, 0.0891688000, 0.1434060000, 0.2389690000, 0.4324690000", \
+                        "0.0636400000, 0.0905871000, 0.1447290000, 0.2400330000, 0.4329050000", \
+                        "0.0759615000, 0.1004700000, 0.1515780000, 0.2451440000, 0.4363720000");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0750437000, 0.0915520000, 0.1218580000, 0.1618450000, 0.2274650000", \
-                        "0.0758796000, 0.0931110000, 0.1237820000, 0.1633020000, 0.2283600000", \
-                        "0.0749015000, 0.0930343000, 0.1242280000, 0.1638310000, 0.2285530000", \
-                        "0.0713328000, 0.0905763000, 0.1228170000, 0.1630540000, 0.2280020000", \
-                        "0.0933240000, 0.1115080000, 0.1413910000, 0.1776200000, 0.2380430000");
+                    values ("0.0636302000, 0.0787745000, 0.1073010000, 0.1497930000, 0.2179350000", \
+                        "0.0638611000, 0.0797550000, 0.1091920000, 0.1516420000, 0.2190400000", \
+                        "0.0624053000, 0.0790585000, 0.1091800000, 0.1519660000, 0.2192690000", \
+                        "0.0603290000, 0.0771644000, 0.1076290000, 0.1509130000, 0.2186120000", \
+                        "0.0798259000, 0.0971401000, 0.1268150000, 0.1670580000, 0.2300940000");
                 }
             }
             timing () {
@@ -484,20 +484,20 @@ library ("shale_tt_025C_1v80") {
                 cell_fall ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.3574520000, 0.3802130000, 0.4149000000, 0.4595600000, 0.5308750000", \
-                        "0.3744560000, 0.3972520000, 0.4318930000, 0.4765970000, 0.5479040000", \
-                        "0.4143760000, 0.4371640000, 0.4718850000, 0.5165710000, 0.5879200000", \
-                        "0.4765420000, 0.4993210000, 0.5339980000, 0.5787250000, 0.6500740000", \
-                        "0.6802230000, 0.7052110000, 0.7414250000, 0.7864400000, 0.8572870000");
+                    values ("0.3460280000, 0.3666840000, 0.3982250000, 0.4393190000, 0.5062530000", \
+                        "0.3620600000, 0.3827320000, 0.4142990000, 0.4553930000, 0.5223180000", \
+                        "0.4031170000, 0.4237720000, 0.4553280000, 0.4964270000, 0.5633830000", \
+                        "0.4719910000, 0.4926130000, 0.5241650000, 0.5652680000, 0.6322370000", \
+                        "0.6554470000, 0.6815400000, 0.7176670000, 0.7615800000, 0.8300350000");
                 }
                 fall_transition ("delay_5x5") {
                     index_1 ("0.0100000000, 0.0500000000, 0.1500000000, 0.4000000000, 1.0000000000");
                     index_2 ("0.0005000000, 0.0020000000, 0.0050000000, 0.0100000000, 0.0200000000");
-                    values ("0.0596084000, 0.0746272000, 0.0995051000, 0.1352420000, 0.2000290000", \
-                        "0.0597048000, 0.0745782000, 0.0994907000, 0.1353180000, 0.1999820000", \
-                        "0.0596334000, 0.0746361000, 0.0994829000, 0.1352330000, 0.2000230000", \
-                        "0.0596673000, 0.0745699000, 0.0995015000, 0.1352980000, 0.1999470000", \
-                        "0.0772721000, 0.0878924000, 0.1073120000, 0.1381700000, 0.1985290000");
+                    values ("0.0515309000, 0.0657644000, 0.0897308000, 0.1243900000, 0.1879200000", \
+                        "0.0513300000, 0.0656267000, 0.0895429000, 0.1244290000, 0.1878690000", \
+                        "0.0515102000, 0.0657514000, 0.0897100000, 0.1244040000, 0.1879100000", \
+                        "0.0514723000, 0.0657260000, 0.0896798000, 0.1244130000, 0.1878970000", \
+                        "0.0762623000, 0.0877659000, 0.1062950000, 0.1349530000, 0.1925520000");
                 }
             }
         }

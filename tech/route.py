@@ -140,11 +140,22 @@ def build_graph(cell, opts):
         adj[b].append((a, r, cost))
 
     banned_m1 = set(opts.get('banned_m1', []))
+    # With notch_free, no li leaves a contact line upwards or downwards, and
+    # no supply drop is made, on the half column beside a contact. Such li
+    # leaves a notch with the contact, or a spacing conflict with it, which
+    # the costs cannot see, so negotiation kept choosing it.
+    contacted = {(row, 2 * k) for row, k in cell.contacts} if opts.get('notch_free') else set()
+
+    def beside(row, m):
+        return (row, m - 1) in contacted or (row, m + 1) in contacted
+
     # li
     for m in range(mlo, mhi + 1):
         for i in range(len(LI_LEVELS) - 1):
             a, b = LI_LEVELS[i], LI_LEVELS[i + 1]
             if a == 'bot' or b == 'top':
+                continue
+            if (a == 'ncon' and beside('n', m)) or (b == 'pcon' and beside('p', m)):
                 continue
             edge('li', node('li', m, a), node('li', m, b), 1.0 * (LEV[b] - LEV[a]) / 0.34)
         for lev in LI_H:
@@ -184,14 +195,16 @@ def build_graph(cell, opts):
             adj[b].append((a, r, 5.0))
     # supply drops: contact node at ncon/pcon to strip
     for m in range(mlo, mhi + 1):
-        r = ('drop', m, 'bot')
-        res_shapes[r] = [('li', (X(m) - 0.085, -0.085, X(m) + 0.085, LEV['ncon']))]
-        adj[('rail', 'VGND')].append((node('li', m, 'ncon'), r, 0.5))
-        adj[node('li', m, 'ncon')].append((('rail', 'VGND'), r, 0.5))
-        r = ('drop', m, 'top')
-        res_shapes[r] = [('li', (X(m) - 0.085, LEV['pcon'], X(m) + 0.085, 3.485))]
-        adj[('rail', 'VPWR')].append((node('li', m, 'pcon'), r, 0.5))
-        adj[node('li', m, 'pcon')].append((('rail', 'VPWR'), r, 0.5))
+        if not beside('n', m):
+            r = ('drop', m, 'bot')
+            res_shapes[r] = [('li', (X(m) - 0.085, -0.085, X(m) + 0.085, LEV['ncon']))]
+            adj[('rail', 'VGND')].append((node('li', m, 'ncon'), r, 0.5))
+            adj[node('li', m, 'ncon')].append((('rail', 'VGND'), r, 0.5))
+        if not beside('p', m):
+            r = ('drop', m, 'top')
+            res_shapes[r] = [('li', (X(m) - 0.085, LEV['pcon'], X(m) + 0.085, 3.485))]
+            adj[('rail', 'VPWR')].append((node('li', m, 'pcon'), r, 0.5))
+            adj[node('li', m, 'pcon')].append((('rail', 'VPWR'), r, 0.5))
     lines = opts['lines'].values()
     for m in range(1, M):
         if any(abs(m - l) < 2 for l in lines):
@@ -819,7 +832,8 @@ def main(argv):
     sites = spec['sites']
     opts = {'lines': spec['lines'], 'stitches': [1, 2 * sites - 1], 'dacc': spec['dacc'], 'qacc': spec['qacc'],
             'dspan': True, 'hfac': spec.get('hfac', 0.3), 'pgrow': spec.get('pgrow', 1.3),
-            'weights': spec.get('weights', {}), 'pads': spec.get('pads', {}), 'seed': spec['seed']}
+            'weights': spec.get('weights', {}), 'pads': spec.get('pads', {}), 'seed': spec['seed'],
+            'notch_free': spec.get('notch_free', False)}
     try:
         router = Router(Cell(spec), opts)
     except (KeyError, IndexError, TypeError, ValueError, AttributeError) as error:

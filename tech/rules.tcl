@@ -67,7 +67,7 @@ define control.SET_B   13 "asynchronous set line, beside RESET_B and clear of th
 define control.CLK     5  "met1 line under the head's CLK pin (head column c3 with the head placed two sites in)"
 define control.CLKB    9  "met1 line under the head's CLKB pin (head column c7)"
 define control.DE      15 "reserved for the enable slices of the second ring, outside the head"
-define control.DEB     17 "reserved for the enable slices of the second ring, outside the head. The narrowest flip-flop (sh_dffr, 19 sites) ends at column 18"
+define control.DEB     17 "reserved for the enable slices of the second ring, outside the head. The narrowest flip-flop (sh_dffr, 21 sites) ends at column 20"
 define head.offset     2  "sh_clkdrv is placed two sites right of a flip-flop's origin, so its CLK and CLKB pins lie on the CLK and CLKB columns"
 
 # devices

@@ -237,26 +237,26 @@ test skew-3.14 {a negative slack with its pin is read} -body {
 # Liberty; a Liberty rebuilt from changed cells moves them, and then these
 # resistances are found again with the check
 test skew-4.1 {a skew just past the limit fails and names the flip-flop} -constraints openroad -body {
-    lassign [run_pair past 50950] status output
+    lassign [run_pair past 44000] status output
     list $status [expr {[worst_of $output] > 175.0 && [worst_of $output] < 178.0}] \
         [regexp -line {^  ff \(sh_dffr\) by [0-9.]+ ps$} $output] [lindex [split $output \n] end]
 } -result {1 1 1 {skew: FAIL, flip-flops past the limit at tt_025C_1v80}}
 
 test skew-4.2 {a skew just inside the limit passes} -constraints openroad -body {
-    lassign [run_pair inside 50300] status output
+    lassign [run_pair inside 43000] status output
     list $status [expr {[worst_of $output] > 172.0 && [worst_of $output] < 175.0}] \
         [regexp -line {^past the limit: none} $output] [lindex [split $output \n] end]
 } -result {0 1 1 {skew: pass}}
 
-# the head's CLK output with 4.08 fF of flip-flop pin and 15.85 or 16.0 fF of
+# the head's CLK output with 4.30 fF of flip-flop pin and 15.68 or 15.72 fF of
 # wire, against the Liberty's 20 fF max_capacitance
 test skew-4.8 {a head load just inside max_capacitance passes} -constraints openroad -body {
-    lassign [run_pair cap_inside 5 "" 15.85] status output
+    lassign [run_pair cap_inside 5 "" 15.68] status output
     list $status [lindex [split $output \n] end]
 } -result {0 {skew: pass}}
 
 test skew-4.9 {a head load just past max_capacitance fails and names the pin} -constraints openroad -body {
-    lassign [run_pair cap_past 5 "" 16.0] status output
+    lassign [run_pair cap_past 5 "" 15.72] status output
     list $status [regexp -line {^past the limit: none} $output] \
         [regexp -line {^  at 0.15 ns: head/CLK max_capacitance slack -0.0000[0-9]$} $output] \
         [lindex [split $output \n] end]

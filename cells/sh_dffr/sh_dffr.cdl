@@ -34,10 +34,10 @@ MMPS2 sfp CLK VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 MMNQ Q s VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
 MMPQ Q s VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 * off dummies that close stacks ending on a signal: gate and outer side on the supply
-MDN1 D VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
-MDN17 Q VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
-MDP1 D VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MDP10 mb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MDP13 sb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
-MDP17 Q VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDN8 D VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDN18 Q VGND VGND VNB sky130_fd_pr__nfet_01v8 m=1 w=0.42 l=0.15
+MDP4 D VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP8 mb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP16 sb VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
+MDP18 Q VPWR VPWR VPB sky130_fd_pr__pfet_01v8 m=1 w=0.42 l=0.15
 .ENDS sh_dffr

@@ -22,7 +22,7 @@ so in its first line.
 |---|---|---|---|
 | `sh_tap` | n-well to VPWR, substrate to VGND | 2 sites | drawn |
 | `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column | 10 sites | drawn |
-| `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 19 sites | drawn |
+| `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 21 sites | drawn |
 | `sh_dffsr` | as `sh_dffr` with asynchronous active-low set; reset wins | 26 sites | drawn |
 
 Liberty at tt_025C_1v80 and ss_100C_1v60 for sh_clkdrv, sh_dffr and sh_dffsr
@@ -40,9 +40,9 @@ through kit buffers on a counted supply, at data activity 0, 0.5 and 1. At tt
 
 | activity | ours (fJ/cycle) | eight dfrtp_1 (fJ/cycle) | ratio | budget |
 |---|---|---|---|---|
-| 0 | 315.4 | 428.1 | 0.737 | 0.55 |
-| 0.5 | 552.3 | 664.6 | 0.831 | 0.70 |
-| 1 | 789.2 | 900.5 | 0.876 | |
+| 0 | 286.2 | 428.1 | 0.668 | 0.55 |
+| 0.5 | 527.1 | 664.6 | 0.793 | 0.70 |
+| 1 | 768.0 | 900.5 | 0.853 | |
 
 The budget is not met yet; both rows stand in `signoff/pending`. A switched
 C V² sum over every extracted net checks each side and each supply's share
