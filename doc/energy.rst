@@ -21,7 +21,7 @@ fed from an ideal source with 100 ps edges. The buffers sit on their own
 supply, and that supply is counted, so each side pays for its input pins as
 it would in a block. This matters because the pins differ. Our D pin drives
 a transmission gate, so the master node behind it charges from the same
-driver, and our tt Liberty gives it 6.37 fF. The kit's D pin drives two
+driver, and our tt Liberty gives it 8.30 fF. The kit's D pin drives two
 gates and its Liberty gives 1.98 fF. Our CK pin is the head's 6.78 fF,
 against eight kit CLK pins of 1.79 fF each. An ideal source takes back half
 of the charge energy on every fall, so a bench driven from ideal sources

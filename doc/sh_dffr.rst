@@ -187,9 +187,11 @@ The placement sets ``notch_free``, which keeps the router from leaving a
 contact line on li1, or dropping to a rail, on the half column beside a
 contact. Such li1 always leaves a notch with the contact or a conflict with
 it, and without the key the negotiation kept choosing it at the cell's right
-end. The key is off for sh_dffsr, whose table it would change. The weights
+end. The key is off for sh_dffsr: with it, the sh_dffsr placement ends
+with 4 conflicts at its own seed. The weights
 count the clock's wire four times a data node's, its two transitions a cycle
-against half a transition at activity 0.5. The placement routed with 3 of
+against half a transition at activity 0.5. The nets that do not switch in a
+cycle (RESET_B, RESET and the supplies) keep a data node's weight. The placement routed with 3 of
 24 settings (seeds 1 to 8, three settings of the negotiation). Extracted,
 the committed one (seed 8) has the least data wire of the three (9.57
 against 9.97 and 10.08 fF) and a CLK plus CLKB pin 0.04 fF above the least.
