@@ -270,9 +270,10 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        at tt and 584.4 ps at ss, and did not fail within 1 ns early. The routed
        limit is 175 ps, half the spec row ``dffr_race_margin`` (at least
        350 ps), which the smaller margin clears. The skew check on the routed
-       block (R14) fails. The head drives 41.0 and 45.8 fF there against its
-       Liberty's 20 fF, and with a 0.9 ns CK every flip-flop's CLKB is 329 to
-       331 ps late at tt and 386 to 388 ps at ss. The head is not resized yet
+       block (R14) fails. The head drives 40.5 and 42.3 fF there against its
+       Liberty's 20 fF, and with a 0.9 ns CK every flip-flop's CLKB is 293.6
+       to 294.5 ps late at tt and 348.4 to 349.4 ps at ss. The head is not
+       resized yet
        (``plan:miss:routed_skew``). The head holds its own 8-slice column to
        the 30 ps limit at tt and ss (``clkdrv_column`` rows).
    * - R18
@@ -371,9 +372,10 @@ Magic's extraction table, and R25 rests on reading the circuit.
      - medium
      - CK and D through kit buffers on their own counted supply.
      - ``energy_column`` drives CK and every D of both sides through
-       ``sky130_fd_sc_hd__buf_2`` on a counted supply. With buffers the
-       activity-0 ratio is 0.737; with ideal sources it is 0.756 (the
-       Column energy page).
+       ``sky130_fd_sc_hd__buf_2`` on a counted supply. With the redrawn
+       sh_dffr the activity-0 ratio is 0.668 with buffers and 0.674 with
+       ideal sources, and it was 0.737 and 0.756 with the first (the Column
+       energy page).
    * - R24
      - The activity-0 hand check compared the head's charge into the pins
        with the pin capacitances, the same quantity twice, left the data term
@@ -386,8 +388,9 @@ Magic's extraction table, and R25 rests on reading the circuit.
        nets it charges (clock pins, head, data nodes and inputs on our side,
        the flip-flops and inputs on the kit's), with the pins' share taken
        off the head's supply. Rows hold each side and each judged term
-       between 0.7 and 1.4 (all met, 0.992 to 1.386). ``tests/energy.test``
-       doubles each term's switched and measured energy in turn, and each
+       between 0.7 and 1.4 (all met, 0.954 to 1.382 with the redrawn
+       sh_dffr). ``tests/energy.test`` doubles each term's switched and
+       measured energy in turn, and each
        doubling leaves the band. The planted fault
        ``energy_edge_counted_twice`` counts the clock edge in both the head
        and the pins, and signoff ``faults`` shows

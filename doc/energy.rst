@@ -125,8 +125,8 @@ activity  ours    C V²   ours ratio  kit     C V²   kit ratio   ours / kit
 ========  ======  =====  ==========  ======  =====  ==========  ===========
 
 These are for ``sh_dffr`` redrawn on paired clock columns. The first drawing
-gave 315.4, 552.3 and 789.2 fJ (ratios 0.737, 0.831 and 0.876) in the same
-run, and the sh_dffr page compares the two. The ratios of the two sides
+gave 315.4, 552.3 and 789.2 fJ (ratios 0.737, 0.831 and 0.876) from the same
+command, and the sh_dffr page compares the two. The ratios of the two sides
 against the budget rows (``energy_column_ratio_a0`` at most 0.55 and
 ``energy_column_ratio_a05`` at most 0.70) are not met, and stand in
 ``signoff/pending`` while ``sh_dffr`` misses its pin and wire budget.
