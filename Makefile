@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BATCH    := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := sh_tap sh_clkdrv sh_dffr sh_dffsr
+CELLS := sh_tap sh_clkdrv sh_clkdrv_2 sh_dffr sh_dffsr
 LEFS  := $(foreach c,$(CELLS),build/lef/$(c).lef) build/lef/shale_site.lef
 GDSS  := $(foreach c,$(CELLS),build/gds/$(c).gds)
 
@@ -99,7 +99,7 @@ energy:
 	tclsh bench/energy.tcl -corner tt_025C_1v80
 
 # characterisation on signoff's extracted netlists, then Liberty from its tables
-build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+build/char/.done: char/common.tcl char/char.tcl char/constraint.tcl bench/clkdrv_column.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
 	@mkdir -p build/char
 	tclsh char/char.tcl > build/char/char.log 2>&1 || { echo "characterisation failed, see build/char/char.log"; exit 1; }
 	tclsh char/constraint.tcl > build/char/constraint.log 2>&1 || { echo "constraint search failed, see build/char/constraint.log"; exit 1; }

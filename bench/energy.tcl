@@ -14,7 +14,10 @@ namespace eval ::energy {
     variable load_ff 2
     variable reset_ns 1
 
-    variable head sh_clkdrv
+    # reg8's head: sh_clkdrv_2 while eight sh_dffr load a phase past
+    # sh_clkdrv's max_capacitance
+    variable head sh_clkdrv_2
+    variable heads {sh_clkdrv sh_clkdrv_2}
     variable flop sh_dffr
     variable kit_flop sky130_fd_sc_hd__dfrtp_1
     variable driver sky130_fd_sc_hd__buf_2
@@ -957,9 +960,11 @@ proc ::energy::cores {} {
 
 proc ::energy::main {arguments} {
     variable activities
-    set usage "usage: tclsh bench/energy.tcl ?-corner NAME? ?-drive buffered|ideal? ?-jobs N? ?-folder DIR?"
+    variable head
+    variable heads
+    set usage "usage: tclsh bench/energy.tcl ?-corner NAME? ?-drive buffered|ideal? ?-head NAME? ?-jobs N? ?-folder DIR?"
     set options [dict create -corner [::char::environment SIGNOFF_CORNER] -drive buffered \
-        -jobs [cores] -folder [::char::environment SIGNOFF_DIR]]
+        -head $head -jobs [cores] -folder [::char::environment SIGNOFF_DIR]]
     foreach {key value} $arguments {
         if {![dict exists $options $key] || $value eq ""} {
             error $usage
@@ -973,6 +978,10 @@ proc ::energy::main {arguments} {
     if {$drive ni {buffered ideal}} {
         error "-drive is buffered or ideal, not $drive"
     }
+    if {[dict get $options -head] ni $heads} {
+        error "-head is one of [join $heads {, }], not [dict get $options -head]"
+    }
+    set head [dict get $options -head]
     set workers [dict get $options -jobs]
     if {![string is integer -strict $workers] || $workers < 1} {
         error "-jobs needs a whole number above 0"
@@ -1011,7 +1020,7 @@ proc ::energy::main {arguments} {
     foreach line [report $results $drive] {
         puts $line
     }
-    puts [format "energy: %s, %s drive, %d runs in %.1f s" $corner $drive [llength $runs] \
+    puts [format "energy: %s, %s drive, %s, %d runs in %.1f s" $corner $drive $head [llength $runs] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 

@@ -11,7 +11,7 @@ module shale_block (
     wire       CLKB;
     wire [3:0] stage;
 
-    sh_clkdrv head (.CK(CK), .CLK(CLK), .CLKB(CLKB));
+    sh_clkdrv_2 head (.CK(CK), .CLK(CLK), .CLKB(CLKB));
 
     // first stage, from the inputs
     sh_dffr  first_0 (.CLK(CLK), .CLKB(CLKB), .D(D[0]), .RESET_B(RESET_B), .Q(stage[0]));

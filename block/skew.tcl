@@ -46,8 +46,8 @@ proc ::routed_skew::limit {toml} {
 }
 
 # The OpenSTA script: the Liberty of the corner, the netlist linked on the
-# committed LEFs, the parasitics, a clock on every port that drives an
-# sh_clkdrv, and each flip-flop's arrivals at every CK input transition
+# committed LEFs, the parasitics, a clock on every port that drives a
+# column head, and each flip-flop's arrivals at every CK input transition
 proc ::routed_skew::sta_script {corner netlist top spef} {
     variable root
     variable slews
@@ -80,7 +80,7 @@ set flops {}
 foreach cell [get_cells *] {
     set master [get_property $cell ref_name]
     set name [get_full_name $cell]
-    if {$master eq "sh_clkdrv"} {
+    if {$master in {sh_clkdrv sh_clkdrv_2}} {
         lappend heads $name
         continue
     }
@@ -95,7 +95,7 @@ foreach cell [get_cells *] {
         lappend flops [list $name $master]
     }
 }
-if {![llength $heads]} { stop "no sh_clkdrv in @TOP@" }
+if {![llength $heads]} { stop "no column head (sh_clkdrv or sh_clkdrv_2) in @TOP@" }
 if {![llength $flops]} { stop "no flip-flop with CLK and CLKB inputs in @TOP@" }
 
 set ports {}

@@ -1,10 +1,11 @@
 # Liberty tables of the column head and the flip-flops, one ngspice process a table
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench clkdrv_column.tcl]
 
 namespace eval ::char {
     variable script [file normalize [info script]]
-    variable cells {sh_clkdrv sh_dffr sh_dffsr}
+    variable cells {sh_clkdrv sh_clkdrv_2 sh_dffr sh_dffsr}
     variable output [file join $root build char]
 
     # ns; the step is also ngspice's largest internal step. The head's edges
@@ -19,29 +20,36 @@ namespace eval ::char {
     # capacitance bench, ns
     variable pin_start 1.5
     variable pin_ramp 0.2
+    variable pin_lead 0.1
     variable pin_window 2.0
 
     # energy bench: figures over input slew are taken at the load nearest this
     variable energy_load 0.005
     variable quiet 0.5
+
+    # rated load of a head: 64 fF in 7 bisection steps is 0.5 fF
+    variable rating_span 64.0
+    variable rating_steps 7
 }
 
 # Tables and pins
 
 proc ::char::tables {cell} {
     switch -- $cell {
-        sh_clkdrv { return {ck capacitance leakage energy} }
-        sh_dffr   { return {clk_q reset_q capacitance leakage energy} }
-        sh_dffsr  { return {clk_q reset_q set_q capacitance leakage energy} }
+        sh_clkdrv   -
+        sh_clkdrv_2 { return {ck capacitance leakage energy} }
+        sh_dffr     { return {clk_q reset_q capacitance leakage energy} }
+        sh_dffsr    { return {clk_q reset_q set_q capacitance leakage energy} }
     }
     error "unknown cell \"$cell\": expected one of [join $::char::cells {, }]"
 }
 
 proc ::char::inputs {cell} {
     switch -- $cell {
-        sh_clkdrv { return {CK} }
-        sh_dffr   { return {CLK CLKB D RESET_B} }
-        sh_dffsr  { return {CLK CLKB D RESET_B SET_B} }
+        sh_clkdrv   -
+        sh_clkdrv_2 { return {CK} }
+        sh_dffr     { return {CLK CLKB D RESET_B} }
+        sh_dffsr    { return {CLK CLKB D RESET_B SET_B} }
     }
     error "unknown cell \"$cell\""
 }
@@ -263,7 +271,7 @@ proc ::char::common_fields {cell corner kind} {
         [list kind string $kind]]
 }
 
-proc ::char::delay_json {cell corner related pin sense type tables} {
+proc ::char::delay_json {cell corner related pin sense type tables {extra {}}} {
     variable slews
     variable loads
     set fields [common_fields $cell $corner delay]
@@ -273,7 +281,7 @@ proc ::char::delay_json {cell corner related pin sense type tables} {
     foreach {name rows} $tables {
         lappend fields [list $name table $rows]
     }
-    return [json_object $fields]
+    return [json_object [concat $fields $extra]]
 }
 
 # CLK to Q
@@ -481,39 +489,155 @@ proc ::char::deck_ck {cell corner netlist} {
     return [list $deck$text $count]
 }
 
-proc ::char::result_ck {cell corner figures} {
+# Each output's file also carries the head's rated load, where the driver
+# found one, as its max_capacitance
+proc ::char::result_ck {cell corner figures {rated {}}} {
     check_rails $figures $corner {clk_high 1 clkb_low 0 clk_low 0 clkb_high 1}
+    set extra {}
+    if {[llength $rated]} {
+        set extra [rating_fields $rated]
+    }
     set result {}
     foreach pin {CLK CLKB} sense {positive_unate negative_unate} {
         set prefix [string tolower $pin]
         lappend result ck_$prefix [delay_json $cell $corner CK $pin $sense combinational [list \
             cell_rise [table $figures ${prefix}_rise_delay] cell_fall [table $figures ${prefix}_fall_delay] \
             rise_transition [table $figures ${prefix}_rise_slew] \
-            fall_transition [table $figures ${prefix}_fall_slew]]]
+            fall_transition [table $figures ${prefix}_fall_slew]] $extra]
     }
     return $result
 }
 
+# Rated load of a head
+
+# The rated load is the largest column load a phase at which the head's
+# column bench still holds its skew and slew limits at every CK slew. One
+# ngspice process alters the linear capacitor of every slice: first the
+# nominal column, which must hold, then a bisection over rating_span fF a
+# phase above it. The loads are the measured charge over VDD.
+proc ::char::rating_bracket {cell} {
+    variable rating_span
+    set low $::column::rest_ff
+    return [list $low [expr {$low + $rating_span / double([::column::slice_count $cell])}]]
+}
+
+proc ::char::rating_deck {cell corner netlist} {
+    variable slews
+    variable rating_steps
+    set setting [corner $corner]
+    set vdd [dict get $setting vdd]
+    set models "[models [dict get $setting process]]\n.temp [dict get $setting temp]"
+    lassign [::column::circuit_deck $cell $models $netlist $vdd [lindex $slews 0] "$cell rated load, $corner"] \
+        deck far_clk far_clkb
+    lassign [rating_bracket $cell] low high
+    append deck ".control\nsetplot const\n"
+    append deck "let low = ${low}e-15\nlet high = ${high}e-15\nlet trial = low\n"
+    for {set step 0} {$step <= $rating_steps} {incr step} {
+        append deck "\n* step $step\n"
+        if {$step} {
+            append deck "let trial = (low + high) / 2\n"
+        }
+        append deck "let ok = 1\nalterparam rest_cap = \$&trial\nreset\n"
+        set index 0
+        foreach slew $slews {
+            append deck [::column::transient ${step}_$index $slew $vdd $far_clk $far_clkb 1]
+            incr index
+        }
+        append deck "setplot const\necho rest_$step = \$&trial\necho holds_$step = \$&ok\n"
+        if {$step} {
+            append deck "if ok = 1\n  let low = trial\nelse\n  let high = trial\nend\n"
+        }
+    }
+    append deck ".endc\n.end\n"
+    return [list $deck [expr {($rating_steps + 1) * [llength $slews]}]]
+}
+
+# The search again from its printed measures, judged by the bench: every
+# trial must be the one the bisection asks for, and ngspice's verdict must
+# be the bench's. Returns {inside past}, the worst figures of the largest
+# load that held and of the least that did not.
+proc ::char::rating_result {cell corner figures} {
+    variable slews
+    variable rating_steps
+    set vdd [dict get [corner $corner] vdd]
+    lassign [rating_bracket $cell] low high
+    set past {}
+    for {set step 0} {$step <= $rating_steps} {incr step} {
+        set tried [expr {[::column::value $figures rest_$step] * 1e15}]
+        set wanted [expr {$step ? ($low + $high) / 2.0 : $low}]
+        if {abs($tried - $wanted) > 1e-4 * $wanted} {
+            error "step $step of the search tried $tried fF a slice, where the bisection asks for $wanted fF"
+        }
+        set worst [lindex [::column::summary $figures $slews $vdd ${step}_] 1]
+        dict set worst rest_ff $tried
+        set holds [::column::holds $worst]
+        set said [::column::value $figures holds_$step]
+
+        # ngspice compares seconds and the bench picoseconds, so the two
+        # may part by rounding where a figure sits on its limit
+        if {$said != $holds && [::column::margin $worst] < 1e-6} {
+            set holds $said
+        }
+        if {$said != $holds} {
+            error "ngspice judged step $step [expr {$said ? {within} : {past}}] the limits, the bench [expr {$holds ? {within} : {past}}] them"
+        }
+        if {$step == 0} {
+            if {!$holds} {
+                error [format "%s fails its own column at %s: %.1f and %.1f ps of skew, %.1f ps of slew with %.2f fF a phase" \
+                    $cell $corner [dict get $worst skew_ckrise_ps] [dict get $worst skew_ckfall_ps] \
+                    [dict get $worst slew_max_ps] [dict get $worst load_ff]]
+            }
+            set inside $worst
+        } elseif {$holds} {
+            set low $tried
+            set inside $worst
+        } else {
+            set high $tried
+            set past $worst
+        }
+    }
+    if {![llength $past]} {
+        error [format "%s still holds its limits with %.2f fF a phase at %s, near the top of the search" \
+            $cell [dict get $inside load_ff] $corner]
+    }
+    return [list $inside $past]
+}
+
+proc ::char::rating {cell corner netlist folder} {
+    lassign [rating_deck $cell $corner $netlist] deck count
+    set rated [rating_result $cell $corner [run $folder $deck]]
+    return [list $rated $count]
+}
+
+# max_capacitance in pF, and the figures at both ends of the last bracket
+proc ::char::rating_fields {rated} {
+    lassign $rated inside past
+    set parts {}
+    foreach {name figures} [list inside $inside past $past] {
+        set fields {}
+        foreach key {load_ff load_clk_ff load_clkb_ff skew_ckrise_ps skew_ckfall_ps slew_max_ps rest_ff} {
+            lappend fields [list $key number [format %.6g [dict get $figures $key]]]
+        }
+        lappend parts [list $name raw [json_object $fields]]
+    }
+    return [list [list max_capacitance number [format %.6g [expr {[dict get $inside load_ff] / 1000.0}]]] \
+        [list rating raw [json_object $parts]]]
+}
+
 # Pin capacitance
 
-# Quiet levels of the other inputs while each pin ramps from 0 to VDD. Every
-# pin gets its own instance, and a flip-flop starts from a RESET_B pulse
-# (pulse) or, for SET_B's own bench, from set held.
-#   CLK: CLKB held high, as in the clock pin hand count. A first CLK pulse
-#        loads Q = 1, so that the slave's nfet sees 0 on both sides.
-#   CLKB: CLK held high, D low.
+# Quiet levels of the other inputs while a data or control pin ramps from 0
+# to VDD. Every pin gets its own instance, and a flip-flop starts from a
+# RESET_B pulse (pulse) or, for SET_B's own bench, from set held.
 #   D: CLK low, so the master is open and D drives m.
 #   RESET_B: released by its ramp with D low and CLK low, so nothing else moves.
 #   SET_B: released by its ramp with D high and CLK low.
 proc ::char::pin_levels {cell pin} {
-    if {$cell eq "sh_clkdrv"} {
+    if {[is_head $cell]} {
         return {}
     }
     set levels [dict create CLK low CLKB high D high RESET_B pulse SET_B high]
     switch -- $pin {
-        CLK     { dict set levels D high }
-        CLKB    { dict set levels CLK high ; dict set levels D low }
-        D       { }
         RESET_B { dict set levels D low }
         SET_B   { dict set levels RESET_B high }
     }
@@ -524,47 +648,125 @@ proc ::char::pin_levels {cell pin} {
     return $levels
 }
 
+proc ::char::clock_pins {cell} {
+    return [lmap pin [inputs $cell] {expr {$pin in {CLK CLKB} ? $pin : [continue]}}]
+}
+
+# A window around one edge that starts at begin, ns
+proc ::char::pin_charge {name source begin} {
+    variable pin_lead
+    variable pin_window
+    set from [seconds [expr {$begin - $pin_lead}]]
+    set to [seconds [expr {$begin + $pin_window}]]
+    return [list $name "integ i($source) from=$from to=$to"]
+}
+
+# CLK and CLKB are measured together, driven exactly opposite by one ramp
+# as the head drives them, because capacitance between the two, in wire or
+# through the transmission gates' channels, counts twice when they move
+# opposite. Each stored state has its own instance with D held at its
+# level: after the RESET_B pulse one fast CLK pulse loads it into both
+# latches, and then CLK rises and falls once, each edge in its own window.
 proc ::char::deck_capacitance {cell corner netlist} {
     variable pin_start
     variable pin_ramp
+    variable pin_lead
     variable pin_window
     variable fast_ramp
     set vdd [dict get [corner $corner] vdd]
     set deck [header "$cell input pin capacitance, $corner" $corner $netlist]
     append deck "vpwr vpwr 0 $vdd\nvhigh high 0 $vdd\n"
     append deck "vpulse pulse 0 pwl([wave 0 [list [list 0.1 $fast_ramp $vdd]]])\n"
-    set start [expr {$pin_start - 0.1}]
-    set stop [expr {$pin_start + $pin_window}]
+    set fall [expr {$pin_start + $pin_window + $pin_lead}]
+    set stop [expr {$fall + $pin_window}]
     set lines {}
+
+    # data and control pins
     foreach pin [inputs $cell] {
+        if {$pin in [clock_pins $cell]} {
+            continue
+        }
         set node [string tolower $pin]_pin
         set nets [dict create Q q_$node CLK clk_$node CLKB clkb_$node]
         dict for {other level} [pin_levels $cell $pin] {
             dict set nets $other [dict get {low 0 high high pulse pulse} $level]
         }
         dict set nets $pin $node
-        set events {}
-        if {$pin eq "CLK"} {
-            lappend events [list 0.3 $fast_ramp $vdd] [list 0.8 $fast_ramp 0]
-        }
-        lappend events [list $pin_start $pin_ramp $vdd]
         append deck [instance x$node $netlist $nets] \n
-        append deck "v$node $node 0 pwl([wave 0 $events])\n"
-        lappend lines [list q_$node "integ i(v$node) from=[seconds $start] to=[seconds $stop]"]
+        append deck "v$node $node 0 pwl([wave 0 [list [list $pin_start $pin_ramp $vdd]]])\n"
+        lappend lines [pin_charge q_$node v$node $pin_start]
+    }
+
+    # clock pins, one instance a stored state
+    if {[llength [clock_pins $cell]]} {
+        set events [list [list 0.3 $fast_ramp $vdd] [list 0.8 $fast_ramp 0] \
+            [list $pin_start $pin_ramp $vdd] [list $fall $pin_ramp 0]]
+        foreach state {0 1} {
+            set suffix q$state
+            set nets [dict create CLK clk_$suffix CLKB clkb_$suffix Q stored_$suffix \
+                D [expr {$state ? "high" : 0}] RESET_B pulse SET_B high]
+            append deck [instance xclock_$suffix $netlist $nets] \n
+            append deck "vclk_$suffix clk_$suffix 0 pwl([wave 0 $events])\n"
+            append deck "vclkb_$suffix clkb_$suffix 0 pwl([wave $vdd [inverse $vdd $events]])\n"
+            foreach pin {clk clkb} first {rise fall} second {fall rise} {
+                lappend lines [pin_charge q_${pin}_${first}_$suffix v${pin}_$suffix $pin_start] \
+                    [pin_charge q_${pin}_${second}_$suffix v${pin}_$suffix $fall]
+            }
+            lappend lines [level_measure clk_high_$suffix stored_$suffix [expr {$fall - $pin_lead}]] \
+                [level_measure clk_low_$suffix stored_$suffix [expr {$stop - 0.01}]]
+        }
     }
     lassign [control [list [list {} $stop [measures pins $lines]]]] text count
     return [list $deck$text $count]
 }
 
+# pF from the charge in coulombs that a source gave over one edge
+proc ::char::swing_capacitance {charge edge vdd} {
+    set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
+    return [expr {-$charge / $swing * 1e12}]
+}
+
+# A pin's figure is its charge over its swing. A clock pin's is the largest
+# of its four, which stay under switching for the Liberty writer to find
+# rise and fall.
 proc ::char::result_capacitance {cell corner figures} {
     set vdd [dict get [corner $corner] vdd]
+    foreach state [expr {[llength [clock_pins $cell]] ? {0 1} : {}}] {
+        foreach phase {high low} {
+            set value [figure $figures clk_${phase}_q${state}_pins]
+            if {abs($value - $state * $vdd) > 0.1 * $vdd} {
+                error "the clock pin bench for Q = $state has Q = $value V with CLK $phase"
+            }
+        }
+    }
     set pins {}
+    set switching {}
     foreach pin [inputs $cell] {
-        set charge [figure $figures q_[string tolower $pin]_pin_pins]
-        lappend pins [list $pin number [format %.6g [expr {-$charge / $vdd * 1e12}]]]
+        set node [string tolower $pin]
+        if {$pin ni [clock_pins $cell]} {
+            set charge [figure $figures q_${node}_pin_pins]
+            lappend pins [list $pin number [format %.6g [swing_capacitance $charge rise $vdd]]]
+            continue
+        }
+        set largest 0.0
+        set edges {}
+        foreach edge {rise fall} {
+            set states {}
+            foreach state {0 1} {
+                set value [swing_capacitance [figure $figures q_${node}_${edge}_q${state}_pins] $edge $vdd]
+                set largest [expr {max($largest, $value)}]
+                lappend states [list Q$state number [format %.6g $value]]
+            }
+            lappend edges [list $edge raw [json_object $states]]
+        }
+        lappend pins [list $pin number [format %.6g $largest]]
+        lappend switching [list $pin raw [json_object $edges]]
     }
     set fields [common_fields $cell $corner capacitance]
     lappend fields [list pins raw [json_object $pins]]
+    if {[llength $switching]} {
+        lappend fields [list switching raw [json_object $switching]]
+    }
     return [list capacitance [json_object $fields]]
 }
 
@@ -578,7 +780,7 @@ proc ::char::result_capacitance {cell corner figures} {
 # output is checked afterwards.
 # States: {when {PIN level ...} {output level} {node level ...}}
 proc ::char::leakage_states {cell vdd} {
-    if {$cell eq "sh_clkdrv"} {
+    if {[is_head $cell]} {
         return [list "!CK" {CK 0} {CLK 0} {} "CK" [list CK $vdd] [list CLK $vdd] {}]
     }
     set states {}
@@ -657,7 +859,7 @@ proc ::char::result_leakage {cell corner figures} {
 #   8 D rise (CLK high), 9 CLK fall, 10 D fall (CLK low), 11 CLK rise, Q falls
 #   head: 0 quiet, 1 CK rise, 2 CK fall
 proc ::char::slot_events {cell} {
-    if {$cell eq "sh_clkdrv"} {
+    if {[is_head $cell]} {
         return {{} {CK 1} {CK 0}}
     }
     return {{RESET_B 1} {CLK 1} {CLK 0} {D 1} {CLK 1} {CLK 0} {CLK 1} {D 0} {D 1} {CLK 0} {D 0} {CLK 1}}
@@ -677,7 +879,7 @@ proc ::char::deck_energy {cell corner netlist} {
     set vdd [dict get [corner $corner] vdd]
     set deck [header "$cell internal energy, $corner" $corner $netlist]
     append deck "vpwr vpwr 0 $vdd\n"
-    if {$cell eq "sh_clkdrv"} {
+    if {[is_head $cell]} {
         append deck [instance xdut $netlist {CK ck CLK clk CLKB clkb}] \n
         append deck "cclk clk 0 1f\ncclkb clkb 0 1f\n"
         set initial {CK 0}
@@ -717,7 +919,7 @@ proc ::char::deck_energy {cell corner netlist} {
         }
         set alters [alters $waves]
         set load [farads [lindex $loads $column]]
-        if {$cell eq "sh_clkdrv"} {
+        if {[is_head $cell]} {
             lappend alters "alter cclk $load" "alter cclkb $load"
         } else {
             lappend alters "alter cload $load"
@@ -825,7 +1027,7 @@ proc ::char::result_energy {cell corner figures} {
     variable slews
     variable loads
     variable energy_load
-    if {$cell eq "sh_clkdrv"} {
+    if {[is_head $cell]} {
         set rise [slot_table $cell $corner $figures 1 {} 1]
         set fall [slot_table $cell $corner $figures 2 {} 1]
         set entries [list [power_json CLK CK "" 2 $rise $fall] [power_json CLKB CK "" 2 $fall $rise]]
@@ -887,7 +1089,14 @@ proc ::char::job {cell corner table args} {
     }
     lassign [deck_$table $cell $corner [file normalize $netlist]] deck count
     set figures [run [file join [dict get $options -run] $cell.$corner.$table] $deck]
-    foreach {name text} [result_$table $cell $corner $figures] {
+    set arguments [list $cell $corner $figures]
+    if {$table eq "ck"} {
+        lassign [rating $cell $corner [file normalize $netlist] \
+            [file join [dict get $options -run] $cell.$corner.rating]] rated steps
+        lappend arguments $rated
+        incr count $steps
+    }
+    foreach {name text} [result_$table {*}$arguments] {
         write_json [file join [dict get $options -output] $cell $corner $name.json] $text
     }
     return $count
@@ -960,6 +1169,8 @@ proc ::char::main {arguments} {
     variable corners
     if {[lindex $arguments 0] eq "-job"} {
         lassign $arguments - cell corner table
+        variable loads
+        set loads [load_index $cell]
         puts "transients [job $cell $corner $table]"
         return 0
     }
@@ -988,7 +1199,7 @@ proc ::char::main {arguments} {
     foreach cell $chosen {
         netlist $cell
     }
-    foreach table {energy reset_q set_q clk_q ck capacitance leakage} {
+    foreach table {ck energy reset_q set_q clk_q capacitance leakage} {
         foreach cell $chosen {
             if {$table ni [tables $cell]} {
                 continue

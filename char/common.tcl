@@ -14,10 +14,32 @@ namespace eval ::char {
     variable loads {0.0005 0.002 0.005 0.01 0.02}
     variable constraint_slews {0.01 0.15 1.0}
 
+    # Each head has its own load grid, wide enough for its rated load. A
+    # worker sets the grid of its cell before it builds a deck.
+    variable head_loads {
+        sh_clkdrv   {0.002 0.005 0.01 0.02 0.05}
+        sh_clkdrv_2 {0.005 0.01 0.02 0.05 0.1}
+    }
+
     # thresholds, as in the kit's Liberty
     variable delay_pct 50
     variable slew_low_pct 20
     variable slew_high_pct 80
+}
+
+# The load grid of a cell, pF: a head's own, else the common one
+proc ::char::load_index {cell} {
+    variable loads
+    variable head_loads
+    if {[dict exists $head_loads $cell]} {
+        return [dict get $head_loads $cell]
+    }
+    return $loads
+}
+
+proc ::char::is_head {cell} {
+    variable head_loads
+    return [dict exists $head_loads $cell]
 }
 
 proc ::char::corner {name} {

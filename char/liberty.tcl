@@ -3,18 +3,23 @@
 source [file join [file dirname [info script]] common.tcl]
 
 namespace eval ::liberty {
-    variable cells {sh_clkdrv sh_dffr sh_dffsr}
+    variable cells {sh_clkdrv sh_clkdrv_2 sh_dffr sh_dffsr}
 
     # pin direction, in the order written
     variable pins {
-        sh_clkdrv {CK input CLK output CLKB output}
-        sh_dffr   {CLK input CLKB input D input RESET_B input Q output}
-        sh_dffsr  {CLK input CLKB input D input RESET_B input SET_B input Q output}
+        sh_clkdrv   {CK input CLK output CLKB output}
+        sh_clkdrv_2 {CK input CLK output CLKB output}
+        sh_dffr     {CLK input CLKB input D input RESET_B input Q output}
+        sh_dffsr    {CLK input CLKB input D input RESET_B input SET_B input Q output}
     }
 
     # pin related timing_type timing_sense tables
     variable delays {
         sh_clkdrv {
+            {CLK CK combinational positive_unate {cell_rise cell_fall rise_transition fall_transition}}
+            {CLKB CK combinational negative_unate {cell_rise cell_fall rise_transition fall_transition}}
+        }
+        sh_clkdrv_2 {
             {CLK CK combinational positive_unate {cell_rise cell_fall rise_transition fall_transition}}
             {CLKB CK combinational negative_unate {cell_rise cell_fall rise_transition fall_transition}}
         }
@@ -32,6 +37,7 @@ namespace eval ::liberty {
     # pin related timing_type tables
     variable constraints {
         sh_clkdrv {}
+        sh_clkdrv_2 {}
         sh_dffr {
             {D CLK setup_rising {rise_constraint fall_constraint}}
             {D CLK hold_rising {rise_constraint fall_constraint}}
@@ -52,6 +58,7 @@ namespace eval ::liberty {
     # both asserted, IQ is 0 and IQN is 1, as the circuit does (reset wins).
     variable storage {
         sh_clkdrv {}
+        sh_clkdrv_2 {}
         sh_dffr {
             clocked_on CLK next_state D clear !RESET_B
         }
@@ -61,9 +68,10 @@ namespace eval ::liberty {
         }
     }
     variable functions {
-        sh_clkdrv {CLK CK CLKB !CK}
-        sh_dffr   {Q IQ}
-        sh_dffsr  {Q IQ}
+        sh_clkdrv   {CLK CK CLKB !CK}
+        sh_clkdrv_2 {CLK CK CLKB !CK}
+        sh_dffr     {Q IQ}
+        sh_dffsr    {Q IQ}
     }
 
     # Both phases are clock pins, so power analysis toggles CLKB in every cycle
@@ -71,17 +79,26 @@ namespace eval ::liberty {
     # clocked_on_also signoff would simulate no constraint, and its legal rule
     # (CLK ^ CLKB) already drives the two together.
     variable clocks {
-        sh_clkdrv {CK}
-        sh_dffr   {CLK CLKB}
-        sh_dffsr  {CLK CLKB}
+        sh_clkdrv   {CK}
+        sh_clkdrv_2 {CK}
+        sh_dffr     {CLK CLKB}
+        sh_dffsr    {CLK CLKB}
     }
 
     # the clock whose energy every output must have
     variable clock_energy {
-        sh_clkdrv CK
-        sh_dffr   CLK
-        sh_dffsr  CLK
+        sh_clkdrv   CK
+        sh_clkdrv_2 CK
+        sh_dffr     CLK
+        sh_dffsr    CLK
     }
+
+    # A clock pin gets rise_capacitance and fall_capacitance where the two
+    # differ by more than this share of the smaller. A settled pin gives back
+    # on its fall the charge it took on its rise, and the clock pins' edges
+    # agree within 0.2% at each stored state, so a wider split is a real one
+    # and not the integration's scatter.
+    variable edge_split 0.02
 
     variable site_width 0.46
     variable site_height 3.40
@@ -262,7 +279,8 @@ proc ::liberty::matrix {source value what rows columns} {
     }]
 }
 
-# An index must be the grid of common.tcl, since every table shares its template.
+# An index must be its cell's grid of common.tcl. The templates hold the
+# common grids, and a head's tables state their own loads over them.
 proc ::liberty::index {source object key grid} {
     set values [vector $source [field $source $object $key] $key [llength $grid]]
     foreach value $values expected $grid {
@@ -324,7 +342,7 @@ proc ::liberty::read_cell {folder cell corner} {
         error "no characterisation of $cell at $corner: no JSON file in [relative $here]"
     }
 
-    set data [dict create delay {} constraint {} capacitance {} leakage {} energy {}]
+    set data [dict create delay {} constraint {} capacitance {} leakage {} energy {} max_capacitance {}]
     foreach path $files {
         set source [relative $path]
         set channel [open $path]
@@ -412,7 +430,7 @@ proc ::liberty::read_delay {source cell object dataName} {
         error "$source: a second delay file for $related to $pin"
     }
     set rows [index $source $object index_1 $::char::slews]
-    set columns [index $source $object index_2 $::char::loads]
+    set columns [index $source $object index_2 [::char::load_index $cell]]
     set found [dict create]
     foreach name {cell_rise cell_fall rise_transition fall_transition} {
         if {![has $object $name]} {
@@ -437,6 +455,17 @@ proc ::liberty::read_delay {source cell object dataName} {
         if {![dict exists $found $name]} {
             error "$source: no $name for $related to $pin"
         }
+    }
+
+    # a head's outputs carry its rated load, which its own tables must cover
+    if {[::char::is_head $cell]} {
+        set rated [number $source [field $source $object max_capacitance] max_capacitance]
+        if {$rated <= 0 || $rated > [lindex $columns end] * (1 + 1e-9)} {
+            error "$source: max_capacitance is $rated pF, outside the table's loads up to [lindex $columns end] pF"
+        }
+        dict set data max_capacitance $pin $rated
+    } elseif {[has $object max_capacitance]} {
+        error "$source: max_capacitance is given, and only a head's outputs are rated"
     }
     dict set data delay "$related $pin" [dict create type $type sense $sense \
         index_1 $rows index_2 $columns tables $found]
@@ -517,6 +546,54 @@ proc ::liberty::read_capacitance {source cell object dataName} {
         }
     }
     dict set data capacitance $values
+    dict set data edges [read_edges $source $cell $object $values]
+}
+
+# Rise and fall capacitance of each clock pin of a flip-flop, the larger of
+# its two stored states: {pin {rise fall}}
+proc ::liberty::read_edges {source cell object values} {
+    set pins [lmap pin {CLK CLKB} {expr {$pin in [input_pins $cell] ? $pin : [continue]}}]
+    if {![llength $pins]} {
+        return {}
+    }
+    set given [lindex [field $source $object switching object] 1]
+    foreach pin [dict keys $given] {
+        if {$pin ni $pins} {
+            error "$source: switching has $pin, which is no clock input of $cell"
+        }
+    }
+    set edges [dict create]
+    foreach pin $pins {
+        if {![dict exists $given $pin]} {
+            error "$source: no switching capacitance for $pin"
+        }
+        if {[lindex [dict get $given $pin] 0] ne "object"} {
+            error "$source: the switching capacitance of $pin is [lindex [dict get $given $pin] 0], expected an object"
+        }
+        set found {}
+        foreach edge {rise fall} {
+            set states [field $source [dict get $given $pin] $edge object]
+            if {[lsort [dict keys [lindex $states 1]]] ne {Q0 Q1}} {
+                error "$source: the $edge capacitance of $pin has states [lsort [dict keys [lindex $states 1]]], expected Q0 Q1"
+            }
+            set largest 0.0
+            foreach state {Q0 Q1} {
+                set value [number $source [field $source $states $state] "the $edge capacitance of $pin at $state"]
+                if {$value <= 0} {
+                    error "$source: the $edge capacitance of $pin at $state is $value, expected above zero"
+                }
+                set largest [expr {max($largest, $value)}]
+            }
+            lappend found $largest
+        }
+        set stated [dict get $values $pin]
+        set expected [expr {max([lindex $found 0], [lindex $found 1])}]
+        if {abs($stated - $expected) > 1e-6 * $expected} {
+            error "$source: the capacitance of $pin is $stated, and its largest switching figure is $expected"
+        }
+        dict set edges $pin $found
+    }
+    return $edges
 }
 
 proc ::liberty::read_leakage {source cell object dataName} {
@@ -583,7 +660,7 @@ proc ::liberty::read_energy {source cell object dataName} {
             }
         }
         set grids {}
-        foreach key {index_1 index_2} grid [list $::char::slews $::char::loads] {
+        foreach key {index_1 index_2} grid [list $::char::slews [::char::load_index $cell]] {
             if {![has $entry $key] || [lindex [field $source $entry $key] 0] eq "null"} {
                 lappend grids {}
             } else {
@@ -694,7 +771,7 @@ proc ::liberty::header {linesName corner folder} {
     set loads $::char::loads
     set checks $::char::constraint_slews
 
-    emit lines 0 "/* shale_$corner: sh_clkdrv, sh_dffr and sh_dffsr at process $process, [format %.2f $vdd] V, $temp C."
+    emit lines 0 "/* shale_$corner: sh_clkdrv, sh_clkdrv_2, sh_dffr and sh_dffsr at process $process, [format %.2f $vdd] V, $temp C."
     emit lines 0 "   Written by char/liberty.tcl from [relative $folder]; do not edit. */"
     emit lines 0 "library (\"shale_$corner\") \{"
     foreach line [list \
@@ -835,10 +912,21 @@ proc ::liberty::write_cell {linesName cell data} {
         if {$direction eq "input"} {
             emit lines 3 "clock : \"[expr {$pin in [dict get $clocks $cell] ? {true} : {false}}]\";"
             emit lines 3 "capacitance : [figure [dict get $data capacitance $pin]];"
+            if {[dict exists $data edges $pin]} {
+                lassign [dict get $data edges $pin] rise fall
+                if {max($rise, $fall) > (1 + $::liberty::edge_split) * min($rise, $fall)} {
+                    emit lines 3 "rise_capacitance : [figure $rise];"
+                    emit lines 3 "fall_capacitance : [figure $fall];"
+                }
+            }
             emit lines 3 "max_transition : [figure [lindex $::char::slews end]];"
         } else {
             emit lines 3 "function : \"[dict get $functions $cell $pin]\";"
-            emit lines 3 "max_capacitance : [figure [lindex $::char::loads end]];"
+            if {[::char::is_head $cell]} {
+                emit lines 3 "max_capacitance : [figure [dict get $data max_capacitance $pin]];"
+            } else {
+                emit lines 3 "max_capacitance : [figure [lindex [::char::load_index $cell] end]];"
+            }
         }
 
         foreach entry [lsort -index 1 [lsort -index 2 [lsearch -all -inline -index 0 -exact [dict get $data energy] $pin]]] {

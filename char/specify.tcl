@@ -4,15 +4,16 @@ namespace eval ::specify {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # The middle of both slew grids, and a load of one flip-flop's D pin and a
-    # short wire. The head takes the last load of the grid, the nearest to its
-    # 8-slice column. Every point lies on the grids of common.tcl, so no value
-    # is interpolated.
+    # short wire. Each head takes the point of its own load grid nearest its
+    # column: 8 slices for sh_clkdrv, 16 for sh_clkdrv_2. Every point lies on
+    # the grids of common.tcl, so no value is interpolated.
     variable slew 0.15
-    variable loads {sh_clkdrv 0.02}
+    variable loads {sh_clkdrv 0.02 sh_clkdrv_2 0.05}
     variable load 0.005
 
     variable models {
         sh_clkdrv cells/sh_clkdrv/sh_clkdrv.v
+        sh_clkdrv_2 cells/sh_clkdrv_2/sh_clkdrv_2.v
         sh_dffr   cells/sh_dffr/sh_dffr.v
         sh_dffsr  cells/sh_dffsr/sh_dffsr.v
     }

@@ -1,45 +1,49 @@
 Routed block
 ============
 
-``shale_block`` is a small two-stage pipeline that puts every row cell of the
-library through OpenROAD's placement, power grid and routing, and then
+``shale_block`` is a small two-stage pipeline that puts every flip-flop of
+the library through OpenROAD's placement, power grid and routing, and then
 through signoff's DRC and LVS. Four sh_dffr and four sh_dffsr are clocked by
-one sh_clkdrv, whose CLK and CLKB outputs are routed to all eight flip-flops
-as two ordinary signal nets. It gives the rail, pin pull-back and pin access
-rows of the Design review (R2, R3 and R15) a real block to fail in.
+one sh_clkdrv_2, whose CLK and CLKB outputs are routed to all eight
+flip-flops as two ordinary signal nets. It gives the rail, pin pull-back and
+pin access rows of the Design review (R2, R3 and R15) a real block to fail
+in, and the routed skew check (R14) its block.
 
-With the redrawn sh_dffr
-------------------------
+Under sh_clkdrv_2
+-----------------
 
-sh_dffr was redrawn at 21 sites on paired clock columns (the sh_dffr page),
-and ``make block`` now places a different block. Its figures, from ``make
-block``, ``make block-report``, ``make block-skew`` and
+The block's clock nets load a phase past sh_clkdrv's max_capacitance, so the
+head is sh_clkdrv_2 (the Column heads page). Its figures, from ``make
+block``, ``make block-report``, ``make routed-skew`` and
 ``tests/clocknet.test``:
 
 =====================================  =====================================
 figure                                 value
 =====================================  =====================================
-cell area with taps                    340.952 um², utilisation 0.464
-cell area without taps                 309.672 um², utilisation 0.421
+cell area with taps                    359.720 um², utilisation 0.489
+cell area without taps                 328.440 um², utilisation 0.447
 detailed router violations             0
-head load, CLK and CLKB, tt            40.5 and 42.3 fF
-worst skew at 0.9 ns CK, tt and ss     +294.5 and +349.4 ps (CLKB late)
-transient skew at second_2, 0.9 ns     +252.2 ps at tt
-largest OpenSTA to transient gap       26.5 ps in skew at 0.15 ns,
-                                       49.2 ps in arrival at 0.9 ns
+head max_capacitance slack             +9.1 fF at tt, +8.8 fF at ss
+worst skew, every CK up to 0.9 ns      +9.7 ps at tt, +26.0 ps at ss
+                                       (CLKB late), limit 175 ps
+transient skew at second_2, 0.9 ns     +0.8 ps at tt
+largest OpenSTA to transient gap       4.9 ps at 0.15 ns, 3.0 ps at 0.9 ns
 pins with a preferred access point     3 of 3, 20 of 20 and 24 of 24
 =====================================  =====================================
 
-This block fails signoff ``routed``, on the two causes of R26. The wider
-sh_dffr leaves a 0.92 um gap between first_0 and a tap in row 2, which breaks
-the n-well (nwell.2a in Magic and KLayout), and the router put a via1 on
-first_0's CLK pin closer than 0.17 um to the cell's own via1 on that line,
-which the LEF does not show (KLayout via.2). Target densities of 0.50, 0.60,
-0.65 and 0.70 instead of 0.55 fail too, on the same causes or on an L1M1
-via over a cell's mcon (ct.1_b). The failure stands in ``signoff/pending``
-(``shale:routed``) until sh_end fills the gaps and the LEF carries the cuts.
-The rest of this page describes the block as placed with the first, 19-site
-sh_dffr, which passed ``routed``.
+Under the first head the same check failed: with a 0.9 ns CK every CLKB came
+294.5 ps late at tt and 349.4 ps at ss, and OpenSTA extrapolated the head's
+tables far past their 20 fF.
+
+This placement happens to leave no gap under 1.27 um and no router via beside
+a cell's own, so signoff ``routed`` passes DRC and LVS. It fails only on
+``uses/sh_clkdrv``, since no block places sh_clkdrv now (``shale:routed`` in
+``signoff/pending``). The causes of R26 are still there: the same netlist
+placed with the 21-site sh_dffr under the first head left a 0.92 um gap
+before a tap (nwell.2a) and a router via1 beside a cell's own on a CLK pin
+(via.2), and target densities of 0.50 to 0.70 failed on them. The rest of
+this page describes the block as placed with the first, 19-site sh_dffr and
+the first head, which passed ``routed``.
 
 Netlist
 -------
@@ -50,7 +54,7 @@ from a first-stage Q, and both kinds of flip-flop feed both kinds.
 =========  =========  =======================================
 port       direction  connects to
 =========  =========  =======================================
-CK         input      the head (``head``, sh_clkdrv)
+CK         input      the head (``head``, sh_clkdrv_2)
 RESET_B    input      all eight flip-flops
 SET_B      input      the four sh_dffsr
 D[3:0]     input      D of ``first_0`` to ``first_3``

@@ -2,7 +2,7 @@ Characterisation and Liberty
 ============================
 
 The Liberty files ``lib/shale_tt_025C_1v80.lib`` and
-``lib/shale_ss_100C_1v60.lib`` describe sh_clkdrv, sh_dffr and sh_dffsr on
+``lib/shale_ss_100C_1v60.lib`` describe sh_clkdrv, sh_clkdrv_2, sh_dffr and sh_dffsr on
 the netlists that ``signoff extract`` writes, which are the netlists that
 signoff simulates again in its ``arcs`` check. ``make char`` measures,
 ``make liberty`` writes ``build/lib/``, and ``make views`` copies the result
@@ -42,8 +42,14 @@ Tables
 ------
 
 Delays and slews are 5 by 5 over input slew (0.01, 0.05, 0.15, 0.4 and
-1.0 ns) and load (0.5, 2, 5, 10 and 20 fF). CLK to Q, RESET_B to Q (clear),
-SET_B to Q (preset, sh_dffsr) and CK to CLK and CLKB (the head) are measured.
+1.0 ns) and load (0.5, 2, 5, 10 and 20 fF for the flip-flops, 2, 5, 10, 20
+and 50 fF for sh_clkdrv, 5, 10, 20, 50 and 100 fF for sh_clkdrv_2, each
+table stating its own index). CLK to Q, RESET_B to Q (clear), SET_B to Q
+(preset, sh_dffsr) and CK to CLK and CLKB (the heads) are measured. A head's
+max_capacitance is its rated load, the largest column at which its column
+bench still holds 30 ps of skew and 250 ps of slew over every CK slew,
+searched in the same process as its delay table (the Column heads page). A
+flip-flop's is the last load of its index.
 Clear and preset take the slower of CLK low and CLK high at each point.
 
 Constraints are 3 by 3 over data slew and clock slew (0.01, 0.15 and
@@ -61,8 +67,11 @@ bisects to 1 ps for the capture-failure edge, which bounds it and is written
 beside each value. Each stage stops after 20 trials, and a table whose
 brackets are still open fails.
 
-Pin capacitance is the charge a full ramp draws, divided by VDD, with CLK and
-CLKB each measured while the other is held. Leakage is read from an
+Pin capacitance is the charge a full ramp draws, divided by VDD. CLK and
+CLKB are each measured with the other driven the exact opposite way, at both
+stored states and on both edges, and the Liberty takes each pin's largest
+figure, with rise and fall capacitance where the two edges differ by more
+than 2% (the flip-flop pages, section Clock pins in the Liberty). Leakage is read from an
 operating point in four states of each flip-flop (Q = 0 and 1, CLK low and
 high) and two of the head. Internal energy is the supply charge times VDD,
 less leakage and the load's C V², for each CLK edge, each D edge in each

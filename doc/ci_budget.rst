@@ -95,3 +95,15 @@ and once without ``notch_free``) and the sh_dffsr placement once. One run of
 ``taskset -c 0 python3 tech/route.py cells/sh_dffr/sh_dffr.route.json`` took
 23.3 s, and the same for sh_dffsr 32.7 s, so the router's share of ``make
 tests`` is about two minutes on one core.
+
+The two column heads added characterisation time. Each head's CK table now
+runs 65 transients, 40 of them for the rated-load search (the Column heads
+page): in one ``make build/char/.done`` on 8 cores, with nothing else
+running, the four head tables took 60.8 and 61.6 s for sh_clkdrv and 115.6
+and 122.8 s for sh_clkdrv_2 at ss and tt, and the whole of ``char/char.tcl``
+and ``char/constraint.tcl`` 6 min 11 s. The tables start first in the pool,
+so the longest of them overlaps the flip-flops' work. The column benches
+``clkdrv_column`` and ``clkdrv_2_column`` took 5.8 and 17.1 s at tt inside
+the signoff run, and ``vectors_sh_clkdrv_2`` adds one more vector session a
+corner. ``tests/rating.test`` takes about 35 s, ``tests/clocknet.test`` about
+90 s and ``tests/char.test`` about 85 s on one core each.

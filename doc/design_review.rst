@@ -193,9 +193,10 @@ LEF. R13 and R14 were not simulated.
        it in OpenSTA, with the Liberty and the block's OpenRCX parasitics, and
        ``make test`` runs it (``make routed-skew``, tests in
        ``tests/routed_skew.test``). A transient of the head and the extracted
-       clock nets stands beside it (``tests/clocknet.test``). The routed block
-       fails the check, a listed miss (``plan:miss:routed_skew``; the Routed
-       block page, section Clock-phase skew).
+       clock nets stands beside it (``tests/clocknet.test``). Under
+       sh_clkdrv_2 the routed block passes at every CK transition up to
+       0.9 ns, with at most 9.7 ps at tt and 26.0 ps at ss
+       (``make routed-skew``).
    * - R15
      - The router's via2 on D (track 3) has 0.28 by 0.37 um of met2, which
        leaves 0.13 um to a wire on track 4, under met2.2.
@@ -269,13 +270,11 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        ``race_sh_dffr``) on two extracted sh_dffr survives CLKB 356.2 ps late
        at tt and 584.4 ps at ss, and did not fail within 1 ns early. The routed
        limit is 175 ps, half the spec row ``dffr_race_margin`` (at least
-       350 ps), which the smaller margin clears. The skew check on the routed
-       block (R14) fails. The head drives 40.5 and 42.3 fF there against its
-       Liberty's 20 fF, and with a 0.9 ns CK every flip-flop's CLKB is 293.6
-       to 294.5 ps late at tt and 348.4 to 349.4 ps at ss. The head is not
-       resized yet
-       (``plan:miss:routed_skew``). The head holds its own 8-slice column to
-       the 30 ps limit at tt and ss (``clkdrv_column`` rows).
+       350 ps), which the smaller margin clears. The head is resized:
+       sh_clkdrv_2 holds a 16-slice column to 30 ps at tt and ss
+       (``clkdrv_2_column`` rows), and the routed block under it passes the
+       skew check (R14). sh_clkdrv holds its 8-slice column to the same
+       limit (``clkdrv_column`` rows).
    * - R18
      - The CI budget lines summed to 62 min rather than 57, over the 60 min
        limit before installs and views, and had no line for the skew runs.
@@ -348,12 +347,24 @@ Magic's extraction table, and R25 rests on reading the circuit.
      - Pin budget 3.0 fF, activity-0 ratio 0.55. sh_clkdrv restated for
        about 25 fF, sh_clkdrv_2 for about 60 fF, and reg8 under sh_clkdrv_2
        until its column is measured under sh_clkdrv's limit.
-     - Open (``plan:review:R21``). Redrawn on paired clock columns, sh_dffr
-       has 4.30 fF on CLK and 3.71 fF on CLKB in the tt Liberty (4.08 and
-       4.75 fF before), and the column energy bench measures the activity-0
-       ratio at 0.668 (0.737 before), a listed miss of
-       ``energy_column_ratio_a0``. The pins stand in ``signoff/pending``
-       against their budget; the heads come next.
+       Changed when the heads were drawn: the plan's 13 and 17 transistors
+       in 12 and 16 sites do not hold 30 ps. One shared stage, then one
+       inverter to CLK and two to CLKB, needs CLKB's last stage at twice
+       CLK's and 0.72 um pfets. A scratch schematic sweep (not kept) of the
+       column model at about 24 fF a phase gave 63.3 ps at ss with 13
+       transistors (I1 1/1, I2 2/2, I3 1/1, I4 2/3, n and p fingers) and
+       32.0 ps with 14 (I3 1/2). The heads are drawn with 20 transistors in
+       14 sites and 36 in 22 sites (the Column heads page).
+     - Open (``plan:review:R21``). The heads are built and rated: the
+       Liberty's max_capacitance, the largest column load at which the
+       column bench still holds 30 ps and 250 ps over every CK slew, is
+       32.5 fF at tt and 30.5 fF at ss for sh_clkdrv and 70.5 and 58.4 fF for
+       sh_clkdrv_2 (``plan:miss:sh_clkdrv_2_rating``). Redrawn on paired
+       clock columns, sh_dffr has 4.40 fF on CLK and 3.77 fF on CLKB in the
+       tt Liberty, so eight of them load CLK past sh_clkdrv's rating, and the
+       column energy bench runs under sh_clkdrv_2 at an activity-0 ratio of
+       0.947 (0.768 under sh_clkdrv), a listed miss of
+       ``energy_column_ratio_a0``.
    * - R22
      - Measuring a clock pin with the other phase switching cannot close
        the routed block's skew gap: the two pins move together by about
@@ -363,9 +374,15 @@ Magic's extraction table, and R25 rests on reading the circuit.
        states, with rise and fall capacitance where they differ. The miss
        stays open until OpenSTA and the transient agree within 30 ps at a
        fast and a slow CK.
-     - Open (``plan:review:R22``). Each pin is still measured with the other
-       phase held, and ``tests/clocknet.test`` keeps the gap
-       (``plan:miss:clock_pin_load``).
+     - Each clock pin is measured with the other phase switching the
+       opposite way at both stored states (char's capacitance table). Rise
+       and fall agree within 0.2%, so the Liberty carries one figure a pin,
+       the larger state. ``tests/clocknet.test`` compares OpenSTA with the
+       transient at second_2 of the routed block at tt: 19.0 and 49.2 ps at
+       0.15 and 0.9 ns CK under the first head with the pins held, 15.1 and
+       73.4 ps with only the pins changed, and 4.9 and 3.0 ps under
+       sh_clkdrv_2. The slow-CK gap was the first head's tables, which
+       OpenSTA extrapolated past their 20 fF.
    * - R23
      - Ideal CK and D sources take back half of the charge energy on every
        fall, so the inputs are undercounted on both sides.

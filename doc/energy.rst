@@ -9,7 +9,7 @@ at data activity 0, 0.5 and 1:
 ======  ======================================================================
 side    circuit
 ======  ======================================================================
-ours    the extracted ``sh_clkdrv`` driving eight extracted ``sh_dffr`` on
+ours    the extracted ``sh_clkdrv_2`` driving eight extracted ``sh_dffr`` on
         common CLK and CLKB, as reg8 will join them
 kit     eight ``sky130_fd_sc_hd__dfrtp_1`` extracted from the kit's layout,
         all on one CK
@@ -22,8 +22,14 @@ supply, and that supply is counted, so each side pays for its input pins as
 it would in a block. This matters because the pins differ. Our D pin drives
 a transmission gate, so the master node behind it charges from the same
 driver, and our tt Liberty gives it 8.30 fF. The kit's D pin drives two
-gates and its Liberty gives 1.98 fF. Our CK pin is the head's 6.78 fF,
-against eight kit CLK pins of 1.79 fF each. An ideal source takes back half
+gates and its Liberty gives 1.98 fF. Our CK pin is the head's 4.44 fF,
+against eight kit CLK pins of 1.79 fF each.
+
+The head is ``sh_clkdrv_2`` because reg8 is tiled under it while its column
+loads a phase past ``sh_clkdrv``'s max_capacitance (the Column heads page):
+eight ``sh_dffr`` put about 35 fF on CLK against ``sh_clkdrv``'s 32.5 fF.
+``tclsh bench/energy.tcl -head sh_clkdrv`` runs the same column under the
+8-slice head. An ideal source takes back half
 of the charge energy on every fall, so a bench driven from ideal sources
 undercounts the inputs on both sides (review R23).
 
@@ -101,14 +107,14 @@ and the pins' share of it is taken off before the head is compared (review
 R24). Specification rows hold each side's ratio at each activity between 0.7
 and 1.4, and the least and greatest judged term ratio within the same band.
 
-The head's term reads highest, about 1.38. In a scratch deck, not kept, the
-head alone at tt into 33.2 and 38.3 fF drew 34 to 37 fJ a cycle beyond its
-loads' C V² with CK edges from 10 to 300 ps, so the excess is not
-short-circuit current from a slow input. We put most of it down to the
-gate-drain overlap of the head's inverters, which swings through twice VDD
-while the count takes every capacitance over one swing; that part was not
-simulated apart. The head's ratio is therefore close to the top of the band,
-and a change that adds overlap there (a wider head) can push it past.
+The head's term reads highest, 1.319 for ``sh_clkdrv_2`` and 1.284 for
+``sh_clkdrv`` (1.382 for the first head). For the first head, a scratch deck,
+not kept, of the head alone at tt into 33.2 and 38.3 fF drew 34 to 37 fJ a
+cycle beyond its loads' C V² with CK edges from 10 to 300 ps, so the excess
+was not short-circuit current from a slow input. We put most of it down to
+the gate-drain overlap of the head's inverters, which swings through twice
+VDD while the count takes every capacitance over one swing; that part was
+not simulated apart, and not looked at again for the present heads.
 
 Results
 -------
@@ -119,17 +125,22 @@ From ``signoff sim signoff/shale.toml energy_column --corner tt_025C_1v80``
 ========  ======  =====  ==========  ======  =====  ==========  ===========
 activity  ours    C V²   ours ratio  kit     C V²   kit ratio   ours / kit
 ========  ======  =====  ==========  ======  =====  ==========  ===========
-0         286.2   279.5  1.024       428.1   375.9  1.139       0.668
-0.5       527.1   486.4  1.084       664.6   571.4  1.163       0.793
-1         768.0   693.4  1.108       900.5   766.4  1.175       0.853
+0         405.5   370.6  1.094       428.1   375.9  1.139       0.947
+0.5       648.9   577.9  1.123       664.6   571.4  1.163       0.976
+1         892.1   785.1  1.136       900.5   766.4  1.175       0.991
 ========  ======  =====  ==========  ======  =====  ==========  ===========
 
-These are for ``sh_dffr`` redrawn on paired clock columns. The first drawing
-gave 315.4, 552.3 and 789.2 fJ (ratios 0.737, 0.831 and 0.876) from the same
-command, and the sh_dffr page compares the two. The ratios of the two sides
-against the budget rows (``energy_column_ratio_a0`` at most 0.55 and
-``energy_column_ratio_a05`` at most 0.70) are not met, and stand in
-``signoff/pending`` while ``sh_dffr`` misses its pin and wire budget.
+Under ``sh_clkdrv`` (``tclsh bench/energy.tcl -head sh_clkdrv``, tt) our side
+takes 328.8, 570.7 and 812.5 fJ (ratios 0.768, 0.859 and 0.902). Under the
+first head, with one inverter to CLKB and two to CLK, it took 286.2, 527.1
+and 768.0 fJ (ratios 0.668, 0.793 and 0.853), and with the first drawing of
+``sh_dffr`` as well 315.4, 552.3 and 789.2 fJ (the sh_dffr page compares the
+two drawings). The shared input stage that holds the skew over the CK slew
+range costs most of the difference: the head's own nets take 161.6 fJ a
+cycle under ``sh_clkdrv_2``, 85.3 fJ under ``sh_clkdrv`` and took 34.5 fJ
+under the first head. The budget rows (``energy_column_ratio_a0`` at most
+0.55 and ``energy_column_ratio_a05`` at most 0.70) are not met, and stand in
+``signoff/pending``.
 
 Where our side's energy goes, from the same run (share of the side's
 energy, with the term's cross-check ratio):
@@ -137,25 +148,26 @@ energy, with the term's cross-check ratio):
 ==================  ================  ================
 term                activity 0        activity 1
 ==================  ================  ================
-clock pins          200.8 fJ, 70.2%   202.4 fJ, 26.3%
-                    (0.954)           (0.961)
-head                34.5 fJ, 12.1%    34.4 fJ, 4.5%
-                    (1.382)           (not judged)
-data nodes          -2.7 fJ, -0.9%    261.3 fJ, 34.0%
-                    (not judged)      (1.105)
-input buffers       53.5 fJ, 18.7%    270.0 fJ, 35.2%
-                    (1.254)           (1.219)
+clock pins          200.9 fJ, 49.5%   202.4 fJ, 22.7%
+                    (0.955)           (0.962)
+head                161.6 fJ, 39.9%   161.6 fJ, 18.1%
+                    (1.319)           (1.318)
+data nodes          -1.2 fJ, -0.3%    267.3 fJ, 30.0%
+                    (not judged)      (1.130)
+input buffers       44.2 fJ, 10.9%    260.9 fJ, 29.2%
+                    (1.219)           (1.210)
 ==================  ================  ================
 
-The clock pins are most of the energy at low activity: 200.8 fJ a cycle
-against 8 x (4.30 + 3.71) fF x 1.8² = 207.6 fJ from the Liberty's pin
-capacitances. At activity 0, when no data node switches, the data nodes' supply gives
-back 2.7 fJ; that term is under the 5% share at which a term is judged, and
-its cause was not looked into. The kit side's flip-flops take 344.8 fJ at activity 0, with their
-clock inverters inside them, and its input buffers 83.3 fJ against our
-53.5 fJ, because eight CLK pins load its CK buffer. At activity 1 our input
-buffers pay 270 fJ against the kit's 223 fJ, for our larger D pin (8.30 fF
-against 1.98 fF).
+The clock pins and the head are most of the energy at low activity. The
+pins take 200.9 fJ a cycle against 8 x (4.40 + 3.77) fF x 1.8² = 211.7 fJ
+from the Liberty's pin capacitances, which are each pin's larger stored
+state. At activity 0, when no data node switches, the data nodes' supply
+gives back 1.2 fJ; that term is under the 5% share at which a term is
+judged, and its cause was not looked into. The kit side's flip-flops take
+344.8 fJ at activity 0, with their clock inverters inside them, and its
+input buffers 83.3 fJ against our 44.2 fJ, because eight CLK pins load its
+CK buffer. At activity 1 our input buffers pay 261 fJ against the kit's
+223 fJ, for our larger D pin (8.30 fF against 1.98 fF).
 
 With ideal sources
 ------------------
@@ -179,8 +191,9 @@ used. The architecture's figures are in brackets, and every one is within
 2%. The buffered ratio at activity 0 was then 0.737, close to the
 architecture's 0.74 with CK paid at C V². The redrawn ``sh_dffr`` gives
 238.9, 409.0 and 579.3 fJ with ideal sources (ratios 0.674, 0.778 and 0.832,
-same command at tt). The cross-check is not made with ideal sources, since a
-source that takes charge back on its fall is no supply.
+same command at tt), both under the first head; the ideal-source runs were
+not repeated for the present heads. The cross-check is not made with ideal
+sources, since a source that takes charge back on its fall is no supply.
 
 Tests
 -----

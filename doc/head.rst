@@ -1,84 +1,158 @@
-Column head sh_clkdrv
-=====================
+Column heads sh_clkdrv and sh_clkdrv_2
+=======================================
 
-``sh_clkdrv`` sits at the top of a reg8 column and turns the block's clock CK
+A column head sits at the top of a reg8 column and turns the block's clock CK
 into the two phases CLK and CLKB that run down the column on met1. The
 flip-flops have no clock inverters of their own, so each bit's clock cost is
-the charge of its clocked gates and its share of the two lines.
+the charge of its clocked gates and its share of the two lines. There are two
+heads with the same circuit: ``sh_clkdrv`` for reg8's 8-slice column and
+``sh_clkdrv_2``, with twice the output drive, for a 16-slice column or a
+routed block.
 
 Circuit
 -------
 
-CLK comes from CK through two inverters and CLKB through one. A one-stage
-and a two-stage path cannot match on both edges unless the pull-ups and
-pull-downs are matched too, and with 0.58 um pfets beside 0.42 um nfets they
-are not: with two fingers on every stage (0.64 um pfets in that trial),
-CLKB fell 48 ps before CLK rose in a schematic run at tt. We therefore give the CLKB inverter one nfet finger
-and two pfet fingers. Its fall then slows to the pace of CLK's rise, and the
-two edges cross together on both CK edges.
+CK enters one input stage (I1), which both phases share. Its output CKN is
+sharp whatever the CK ramp, so the split after it sees the same edge at any
+CK slew. CLK is one inverter after CKN (I2) and CLKB two (I3, then I4). The
+stage that CLKB lags by is made up by sizing: I4 has twice I2's fingers, so
+CLKB's edges are faster into the same load and cross CLK's near the middle.
 
-=======  ===========  =======================  ==============================
-stage    from, to     nfet                     pfet
-=======  ===========  =======================  ==============================
-I1       CK, CKN      2 x 0.42 / 0.15          2 x 0.58 / 0.15
-I2       CKN, CLK     2 x 0.42 / 0.15          2 x 0.58 / 0.15
-I3       CK, CLKB     1 x 0.42 / 0.15          2 x 0.58 / 0.15
-=======  ===========  =======================  ==============================
+The first head took CLKB from CK through one inverter and CLK through two.
+The two input inverters switched at different points of a slow CK ramp, and
+with a 0.9 ns CK transition the routed block saw 330 ps between the phases
+at tt. With the shared stage the skew moves by less than 10 ps from a 0.01 ns
+to a 1.0 ns CK slew (table below).
 
-That is eleven transistors against the plan's target of ten. The layout adds
-an off nfet under I3's second pfet finger (gate on VGND, drain on CLKB),
-which the CDL lists, and four dummies tied to the supplies at the stack ends.
+=======  ===========  ===================  ===================  ===================  ===================
+stage    from, to     sh_clkdrv nfet       sh_clkdrv pfet       sh_clkdrv_2 nfet     sh_clkdrv_2 pfet
+=======  ===========  ===================  ===================  ===================  ===================
+I1       CK, CKN      2 x 0.42 / 0.15      2 x 0.72 / 0.15      2 x 0.42 / 0.15      2 x 0.72 / 0.15
+I2       CKN, CLK     2 x 0.42 / 0.15      2 x 0.72 / 0.15      4 x 0.42 / 0.15      4 x 0.72 / 0.15
+I3       CKN, CKP     2 x 0.42 / 0.15      2 x 0.72 / 0.15      4 x 0.42 / 0.15      4 x 0.72 / 0.15
+I4       CKP, CLKB    4 x 0.42 / 0.15      4 x 0.72 / 0.15      6 x 0.42 / 0.15      8 x 0.72 / 0.15
+=======  ===========  ===================  ===================  ===================  ===================
+
+The p row is 0.72 um wide, the most the row allows under a gate contact on
+pc.p, because the pfets set the slower edge of every stage. The sizes were
+chosen in schematic sweeps over the column model below (scratch decks, not
+kept) and then checked on the extracted cells, where wiring moved the rising
+CK edge by about 10 ps. The plan's counts (13 and 17 transistors) do not hold
+the skew: the design review, R21, gives the failing case.
+
+``sh_clkdrv`` has 20 transistors in 14 sites and ``sh_clkdrv_2`` 36 in 22
+sites. Each row is closed by a dummy tied to its supply at both ends, and
+``sh_clkdrv_2`` has two more n dummies under the p fingers of I4 that have
+no n partner.
+
+Layout
+------
+
+Both heads are drawn from their tables in ``cells/NAME/NAME.tcl`` with the
+drawing library, in the order dummy, I1, I2, then I3 and I4 (``sh_clkdrv``)
+or I4 and I3 (``sh_clkdrv_2``), so that a CLK drain and a CLKB drain lie
+eight half columns apart under the two output pins. The drains of CLK and
+CLKB are joined across the rows on met1, which leaves li1 free between the
+rows for the gate contacts. In ``sh_clkdrv_2`` the p drains of I4 that lie
+beyond the CLKB pin are joined on li1 above the gate contacts and the n
+drains below them, and CKN crosses to I3 on met2 track 5, because its li1
+would have to cross the CKP drains.
 
 Pins
 ----
 
 =======  =========  ==============================================
-pin      direction  layer and column
+pin      direction  layer and column (both heads)
 =======  =========  ==============================================
-CK       input      met1, gate column 5 (half columns 11 and 12)
-CLK      output     met1, gate column 3 (half columns 6 and 7)
-CLKB     output     met1, gate column 7 (half columns 14 and 15)
+CK       input      met1, half column 4
+CLK      output     met1, gate column 5 (half columns 10 and 11)
+CLKB     output     met1, gate column 9 (half columns 18 and 19)
 VPWR     supply     met2 rail, top edge
 VGND     supply     met2 rail, bottom edge
 VPB      n-well     not tied in the cell; a tap ties it
 VNB      substrate  not tied in the cell; a tap ties it
 =======  =========  ==============================================
 
+A head sits on the origin of the flip-flops below it (``head.offset`` 0 in
+``tech/rules.tcl``), so its CLK and CLKB pins lie on the flip-flops' CLK and
+CLKB columns. The RESET_B and SET_B lines (columns 12 and 13) cross the head
+row to the macro's top edge, and neither head has met1 near them.
+
 Column load and skew
 --------------------
 
-The head must drive an 8-slice column. Each slice puts the four clocked
-gates of one flip-flop on each phase (two nfet and two pfet gates of
-0.42 x 0.15 um) and 3.40 um of met1 line with its stubs, taken as 0.375 fF
-and 3.0 ohm (0.3 fF and 2.4 ohm at the old 2.72 um pitch, scaled with the
-length). That column takes 18.6 fF per phase at tt, measured as the charge
-through the head's output over a full edge. Counted from the
-charge-based gate capacitance of the design review (R8), it is
-8 x (2 x 0.43 + 2 x 0.33 + 0.375) = 15.16 fF. In ``make test`` the column
-load test (``tests/column_load.test``) drives the same eight slices from an
-ideal ramp at tt, 1.8 V, 25 C and requires the charge to come within 40% of
-the hand count.
+Each head is held to its column by its own bench, ``clkdrv_column`` for
+``sh_clkdrv`` and ``clkdrv_2_column`` for ``sh_clkdrv_2`` (both
+``bench/clkdrv_column.tcl``). The bench drives the extracted head into a
+column model of 8 or 16 slices. A slice is 3.40 um of met1 line (3.0 ohm),
+the four minimum clocked gates a flip-flop puts on each phase, and a 1.05 fF
+capacitor that brings the slice to the 3.0 fF pin budget. The column takes
+24.0 fF a phase at tt for 8 slices and 48.0 fF for 16, measured as the
+charge through the head's output, against a hand count of 24.08 and
+48.16 fF from the charge-based gate capacitance (``tests/column_load.test``).
 
-The head must hold the skew between the CLK and CLKB midpoints at the far end
-of that column to 30 ps on both CK edges and the 20 to 80% slew of either
-phase to 250 ps, at both corners. The bench ``clkdrv_column`` runs the
-extracted head into the column model. The figures below are from the signoff
-run in ``make test`` (``signoff run signoff/shale.toml``), bench
-``clkdrv_column`` at tt_025C_1v80 and ss_100C_1v60, after the cell was redrawn
-at the 3.40 um pitch. Both corners meet the 30 ps and 250 ps limits.
+One ngspice run sweeps CK over the Liberty's input slews, 0.01 to 1.0 ns,
+and the bench prints the skew between the CLK and CLKB midpoints at the far
+end on both CK edges and the worst 20 to 80% slew of either phase, per CK
+slew and the worst over all. The rows hold the worst to 30 ps and 250 ps at
+both corners: ``clkdrv_skew_ck_rise``, ``clkdrv_skew_ck_fall`` and
+``clkdrv_slew`` for ``sh_clkdrv``, and the ``clkdrv_2_`` rows for
+``sh_clkdrv_2``. The figures below are from the signoff run in ``make test``
+(``signoff run signoff/shale.toml``, benches ``clkdrv_column`` and
+``clkdrv_2_column`` at tt_025C_1v80 and ss_100C_1v60), in ps.
 
-=====================================  ==============  ==============
-figure                                 tt_025C_1v80    ss_100C_1v60
-=====================================  ==============  ==============
-skew at CK rise (ps)                   13.9            8.1
-skew at CK fall (ps)                   1.0             23.2
-CK to CLK, later edge (ps)             138             190
-CK to CLKB, later edge (ps)            124             198
-worst slew (ps)                        146.5           230.5
-column load per phase (fF)             18.6            18.1
-=====================================  ==============  ==============
+=========  ==============  ===================  ===================  ===================  ===================
+CK slew    figure          sh_clkdrv, tt        sh_clkdrv, ss        sh_clkdrv_2, tt      sh_clkdrv_2, ss
+=========  ==============  ===================  ===================  ===================  ===================
+0.01 ns    skew rise/fall  4.8 / 20.6           14.9 / 18.3          1.1 / 8.5            24.3 / 1.7
+0.15 ns    skew rise/fall  5.0 / 20.0           14.6 / 17.8          1.2 / 8.5            24.3 / 1.7
+0.4 ns     skew rise/fall  5.8 / 16.4           13.6 / 15.1          0.4 / 5.2            23.8 / 1.0
+1.0 ns     skew rise/fall  8.9 / 9.1            10.3 / 8.3           6.4 / 5.8            17.1 / 9.6
+worst      skew            20.6                 18.3                 8.5                  24.3
+worst      slew            156.9                201.3                164.9                211.6
+=========  ==============  ===================  ===================  ===================  ===================
 
-The limits are rows of ``signoff/shale.toml`` (``clkdrv_skew_ck_rise``,
-``clkdrv_skew_ck_fall``, ``clkdrv_slew``). The column model stands in for
-eight real flip-flops until sh_dffr is drawn. A routed block, where CLK and
-CLKB are routed as separate nets, is not covered by this limit.
+The skew moves by at most 12 ps over the whole CK range. The first head's
+skew in the routed block moved from tens of ps at a 0.15 ns CK to about
+300 ps at 0.9 ns. The slew grows with the load and with a
+slow CK, since a slow CK leaves the input stage's output a little softer.
+
+Rated load
+----------
+
+Each head's Liberty states max_capacitance on CLK and CLKB, the largest
+column load at which its column bench still holds 30 ps of skew on both CK
+edges and 250 ps of slew over every CK slew. ``char/char.tcl`` finds it
+per corner by bisection on the slice capacitor, from the nominal column up,
+to 0.5 fF, and writes the lighter phase's charge over VDD. A load 0.5 fF
+past the rating fails the bench's judgement and the rating itself passes
+(``tests/rating.test``). From the characterisation in ``make test``
+(``make char``):
+
+=============  ===============  ===============  =================================
+head           tt_025C_1v80     ss_100C_1v60     what stops it
+=============  ===============  ===============  =================================
+sh_clkdrv      32.5 fF          30.5 fF          skew at CK rise (tt), slew (ss)
+sh_clkdrv_2    70.5 fF          58.4 fF          skew at CK rise (tt), slew (ss)
+=============  ===============  ===============  =================================
+
+A block uses the head whose rating covers its load. Eight ``sh_dffr`` put
+about 35 fF on CLK (4.40 fF a pin in the tt Liberty), past ``sh_clkdrv``'s
+rating, so reg8 is to be tiled under ``sh_clkdrv_2`` until the flip-flops'
+pins come down to their 3.0 fF budget (design review R21). The routed block
+(the Routed block page) puts 50 to 61 fF a phase on ``sh_clkdrv_2``.
+
+The rating is an upper bound only. A column much lighter than the nominal
+one is not searched, and CLKB, whose driver is the stronger, leads by more
+as the load falls.
+
+Energy
+------
+
+The shared stage and the extra inverter cost energy. Under eight ``sh_dffr``
+in the column energy bench (the Column energy page), the head's own nets take
+85.3 fJ a cycle for ``sh_clkdrv`` and 161.6 fJ for ``sh_clkdrv_2``, where the
+first head took 34.5 fJ. Its CK pin is smaller, so the input buffer's share
+fell from 53.5 to 44.2 fJ. The head's energy per edge is in the Liberty as
+internal power of CLK and CLKB for CK, once on each output (the pending row
+``plan:view:head_energy``).

@@ -271,6 +271,43 @@ The band is 0.7 to 1.4, which catches a factor of 2 in either direction (a
 copy with the CLK wire doubled gives 1.52). Two more minimum gates on CLK
 give 1.23 and are not caught; that miss is listed in ``signoff/pending``.
 
+Clock pins in the Liberty
+-------------------------
+
+The Liberty's CLK and CLKB capacitance is measured with both phases moving,
+as the head drives them. ``char/char.tcl`` drives CLK and CLKB exactly
+opposite with one 0.2 ns ramp and divides the charge each pin's source gives
+over the edge by the swing. Each edge is measured at both stored states,
+with D held low or high after a clock pulse has loaded it into both latches.
+The stored data moves each pin by about 0.42 fF, CLK up and CLKB down with
+Q = 1. A pin's rise and fall agree within 0.2% at each state, because a
+settled pin gives back on its fall the charge it took on its rise.
+
+Each clock pin gets the largest of its four figures, the worse case for the
+clock net's delay and power. ``char/liberty.tcl`` adds ``rise_capacitance`` and
+``fall_capacitance`` only where the larger edge exceeds the smaller by more
+than 2%, ten times the scatter between the edges, so neither pin carries
+them. The figures, in fF, come from the capacitance table of ``tclsh
+char/char.tcl`` (as ``make build/char/.done`` runs it) on the netlist of
+``signoff extract signoff/shale.toml sh_dffr``:
+
+=====  ============  =========  =========  =========  =========  =======  =====
+pin    corner        rise Q=0   rise Q=1   fall Q=0   fall Q=1   Liberty  held
+=====  ============  =========  =========  =========  =========  =======  =====
+CLK    tt_025C_1v80  3.980      4.399      3.980      4.402      4.402    4.301
+CLKB   tt_025C_1v80  3.767      3.346      3.763      3.346      3.767    3.708
+CLK    ss_100C_1v60  3.931      4.330      3.931      4.335      4.335    4.228
+CLKB   ss_100C_1v60  3.701      3.297      3.694      3.298      3.701    3.642
+=====  ============  =========  =========  =========  =========  =======  =====
+
+The last column is the earlier measurement, with the other phase held high
+and one stored state, which the table in Redrawn for switched capacitance
+still gives. At the same state the switching figure adds the 0.05 fF of
+extracted wire between CLK and CLKB, and on CLK 0.05 fF more through the
+transmission gates. ``tests/char.test`` checks the bench on a
+stand-in of capacitors and resistors whose rise and fall differ (char-2.3),
+and on this cell against a hand-written deck at both states (char-2.4).
+
 Clock skew
 ----------
 

@@ -173,6 +173,32 @@ CLK     4.43        4.40          0.99
 CLKB    4.87        4.84          0.99
 ======  ==========  ============  ======
 
+Clock pins in the Liberty
+-------------------------
+
+The Liberty's CLK and CLKB capacitance is measured as for ``sh_dffr``: both
+phases driven exactly opposite by one 0.2 ns ramp, each edge at both stored
+states, and the largest of a pin's four figures in the Liberty. Rise and
+fall agree within 0.2%, so no ``rise_capacitance`` or
+``fall_capacitance`` is written. The figures, in fF, come from the
+capacitance table of ``tclsh char/char.tcl`` (as ``make build/char/.done``
+runs it) on the netlist of ``signoff extract signoff/shale.toml sh_dffsr``:
+
+=====  ============  =========  =========  =========  =========  =======  =====
+pin    corner        rise Q=0   rise Q=1   fall Q=0   fall Q=1   Liberty  held
+=====  ============  =========  =========  =========  =========  =======  =====
+CLK    tt_025C_1v80  4.468      4.884      4.468      4.888      4.888    4.387
+CLKB   tt_025C_1v80  5.323      4.903      5.321      4.903      5.323    4.835
+CLK    ss_100C_1v60  4.419      4.814      4.419      4.821      4.821    4.313
+CLKB   ss_100C_1v60  5.256      4.854      5.251      4.857      5.256    4.768
+=====  ============  =========  =========  =========  =========  =======  =====
+
+The last column is the earlier measurement, with the other phase held high
+and one stored state. Switching the other phase adds about 0.5 fF to each
+pin here, against 0.1 fF in ``sh_dffr``, because the extracted netlist
+couples CLK to CLKB by 0.47 fF of wire (0.05 fF in ``sh_dffr``), and a
+coupling capacitor between two nets that move opposite counts twice.
+
 Vectors
 -------
 

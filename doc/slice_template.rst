@@ -135,11 +135,15 @@ DE          15      reserved for the enable slices
 DEB         17      reserved for the enable slices
 ==========  ======  ==========================================
 
-The head cell ``sh_clkdrv`` is placed two sites right of the flip-flop's
-origin, which puts its CLK pin (its column 3) over column 5 and its CLKB pin
-(its column 7) over column 9. The head covers columns 2 to 11, so RESET_B,
-SET_B, DE and DEB lie right of it and pass the head row on their way to the
-macro's top edge. A flip-flop carries no met1 of another net within met1
+Both heads, ``sh_clkdrv`` and ``sh_clkdrv_2``, sit on the flip-flop's origin,
+which puts their CLK pins (column 5) over column 5 and their CLKB pins
+(column 9) over column 9. ``sh_clkdrv`` covers columns 0 to 13 and
+``sh_clkdrv_2`` columns 0 to 21, so RESET_B and SET_B cross the head row on
+their way to the macro's top edge, and neither head has met1 within spacing
+of those two columns. DE and DEB are clear of ``sh_clkdrv``, and DE is not
+clear of ``sh_clkdrv_2``, whose CKN via stack sits on half column 32 beside
+it. The second ring, which uses DE and DEB, has to settle that.
+A flip-flop carries no met1 of another net within met1
 spacing of any control column, whether it uses the line or only keeps it
 free for the tiler's strap. The table marks a flip-flop with ``-control yes``
 on its cell line, and the track checker then reports every control pin off
@@ -161,26 +165,26 @@ within 0.65 um of each pin's via2 site, and the site lies on a gate column.
 A drawn example
 ---------------
 
-``sh_clkdrv`` is ten sites wide. Its table lists the two rows, then each
+``sh_clkdrv`` is 14 sites wide. Its table lists the two rows, then each
 device by row, first gate column, finger count and orientation, then the
 gate contacts, the wires by track and the pins. The sketch shows the columns
 of the n row, with the diffusion nets under the gates::
 
-    gate column   0    1     2     3     4     5     6     7     8    9
-    n0 gate            DN1   MN2   MN2   MN1   MN1   MN3   DN7   DN8
-    n0 net         VGND  VGND  CLK   VGND  CKN   VGND  CLKB  VGND  VGND
-    diff column    1     2     3     4     5     6     7     8     9
+    gate column   0    1     2     3     4     5     6     7     8     9     10    11    12    13
+    n0 gate            DN1   MN1   MN1   MN2   MN2   MN3   MN3   MN4   MN4   MN4   MN4   DN12
+    n0 net         VGND  VGND  CKN   VGND  CLK   VGND  CKP   VGND  CLKB  VGND  CLKB  VGND  VGND
+    diff column    1     2     3     4     5     6     7     8     9     10    11    12    13
 
-``device MN2 n0 2 -nf 2 -orient R0 -g CKN -s VGND -d CLK`` puts two fingers
-on gate columns 2 and 3 with the source on the left, so diffusion columns 2,
-3 and 4 carry VGND, CLK and VGND. The p row repeats the order with VPWR,
-except that MP3 has two fingers where MN3 has one: column 7 holds an off
-n dummy (DN7, gate on VGND) under the second p finger, so CLKB falls no
-sooner than CLK rises. ``bar pc.g 4 6 CK`` joins the three CK gates, and
-``pc 12 pc.g CK -gate 6`` contacts the bar on half column 12, over the VGND
-diffusion of column 6. ``wire li1v.10 ncon pcon CKN`` joins the n and p
-drains of the first inverter on li1, and ``wire li1h.4 6 10 CKN`` carries CKN
-along track 4 to the contact of the second inverter's gates.
+``device MN2 n0 4 -nf 2 -orient R0 -g CKN -s VGND -d CLK`` puts two fingers
+on gate columns 4 and 5 with the source on the left, so diffusion columns 4,
+5 and 6 carry VGND, CLK and VGND. The p row repeats the order with VPWR.
+``bar pc.g 4 7 CKN`` joins the four CKN gates of MN2 and MN3, and
+``pc 12 pc.g CKN -gate 5`` contacts the bar on half column 12, over the VGND
+diffusion of column 6. ``wire li1v.6 ncon pcon CKN`` joins the n and p
+drains of the input stage on li1, and ``wire li1h.4 6 12 CKN`` carries CKN
+along track 4 to that contact. The CLK drains on half column 10 have no li1
+between the rows: ``via mcon 10 ncon CLK`` and ``via mcon 10 pcon CLK`` lift
+them to the met1 pin, which joins them.
 
 The track checker (``make check-tracks``) reads the .mag and the table and
 reports every li1, met1 or met2 shape that no table line declares, and every

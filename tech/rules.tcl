@@ -62,13 +62,13 @@ define stitch.pady    0.26 "half of it (0.13) lies in the abutting row"
 define pin.end        0.27 "control and signal pins on met1 stop 0.27 short of the top and bottom edge: a stitch pad reaches 0.13 over the edge and 0.14 of met1.2 must remain, so cells stacked in any placement never touch"
 
 # control columns, counted in the flip-flop cell's own columns
-define control.RESET_B 12 "asynchronous reset line, over the reset gates of sh_dffr and right of the head, which sits over columns 2 to 11, so the line passes the head row to the macro's top edge"
-define control.SET_B   13 "asynchronous set line, beside RESET_B and clear of the head"
-define control.CLK     5  "met1 line under the head's CLK pin (head column c3 with the head placed two sites in)"
-define control.CLKB    9  "met1 line under the head's CLKB pin (head column c7)"
-define control.DE      15 "reserved for the enable slices of the second ring, outside the head"
-define control.DEB     17 "reserved for the enable slices of the second ring, outside the head. The narrowest flip-flop (sh_dffr, 21 sites) ends at column 20"
-define head.offset     2  "sh_clkdrv is placed two sites right of a flip-flop's origin, so its CLK and CLKB pins lie on the CLK and CLKB columns"
+define control.RESET_B 12 "asynchronous reset line, over the reset gates of sh_dffr. It crosses the head row to the macro's top edge, so neither head has met1 within spacing of this column"
+define control.SET_B   13 "asynchronous set line, beside RESET_B, and like it kept clear of met1 in both heads"
+define control.CLK     5  "met1 line under the head's CLK pin (head column c5 of both heads)"
+define control.CLKB    9  "met1 line under the head's CLKB pin (head column c9 of both heads)"
+define control.DE      15 "reserved for the enable slices of the second ring. Outside sh_clkdrv (14 sites); sh_clkdrv_2 has met1 on half column 32 beside it"
+define control.DEB     17 "reserved for the enable slices of the second ring, clear of met1 in both heads. The narrowest flip-flop (sh_dffr, 21 sites) ends at column 20"
+define head.offset     0  "both heads sit on a flip-flop's origin, so their CLK and CLKB pins lie on the CLK and CLKB columns"
 
 # devices
 define device.n     sky130_fd_pr__nfet_01v8 "thin-oxide nfet"

@@ -105,10 +105,10 @@ test block-2.1 {the report prints every figure} -constraints built -body {
         {^sites per row = 94$}
         {^row orientations = N, FS, N, FS, N$}
         {^core area = 735\.080 um2 }
-        {^cell area = 340\.952 um2 with taps, 309\.672 um2 without$}
-        {^utilisation with taps = 0\.464$}
-        {^utilisation without taps = 0\.421$}
-        {^  sh_clkdrv +1$}
+        {^cell area = 359\.720 um2 with taps, 328\.440 um2 without$}
+        {^utilisation with taps = 0\.489$}
+        {^utilisation without taps = 0\.447$}
+        {^  sh_clkdrv_2 +1$}
         {^  sh_dffr +4$}
         {^  sh_dffsr +4$}
         {^  sh_tap +10$}
@@ -119,9 +119,9 @@ test block-2.1 {the report prints every figure} -constraints built -body {
         {^detailed router violations = [0-9]+$}
         {^clock net length \(um\) = CLK [0-9.]+, CLKB [0-9.]+$}
         {^rail stitches closer to a pin in the next row than 0\.27 um \(met1\):$}
-        {^  first_3/VPWR +second_1/SET_B +17\.135 +0\.140$}
+        {^  first_3/VPWR +second_1/RESET_B +17\.135 +0\.140$}
         {^  stdCellPinNoAp +0$}
-        {^  sh_clkdrv +FS +3 +[1-9][0-9]* +3 of 3$}
+        {^  sh_clkdrv_2 +N +3 +[1-9][0-9]* +3 of 3$}
         {^  sh_dffr +[FSN,]+ +5 +[1-9][0-9]* +20 of 20$}
         {^  sh_dffsr +[FSN,]+ +6 +[1-9][0-9]* +24 of 24$}
     } {

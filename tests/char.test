@@ -51,8 +51,9 @@ proc once {name command} {
 # Written by hand, without the driver's code: sh_dffr CLK to Q on the
 # extracted netlist at two grid points off the diagonal, and on the
 # schematic; the head's supply charge over a CK rise and a CK fall; the
-# charge of one minimum gate of each type; and the four leakage states of
-# sh_dffr, set by a transient and read after 3 us.
+# charge of one minimum gate of each type; the charge into CLK and CLKB of
+# sh_dffr over a CLK rise at each stored state; and the four leakage states
+# of sh_dffr, set by a transient and read after 3 us.
 set points {
     far       0.05 0.02  sh_dffr
     slow      0.4  0.005 sh_dffr
@@ -102,6 +103,14 @@ proc reference_deck {} {
     append deck "xgn 0 gn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
     append deck "xgp vpwr gp vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"
 
+    # clock pins with D low and D high: a CLK pulse loads D, then CLK rises
+    # at 2 ns as CLKB falls
+    foreach state {0 1} data {0 high} {
+        append deck "vpin$state pin$state 0 pwl(0 0 0.3n 0 0.35n $vdd 0.8n $vdd 0.85n 0 2n 0 2.2n $vdd)\n"
+        append deck "vpinb$state pinb$state 0 pwl(0 $vdd 0.3n $vdd 0.35n 0 0.8n 0 0.85n $vdd 2n $vdd 2.2n 0)\n"
+        append deck "xpin$state pin$state pinb$state $data pq$state reset_b 0 0 vpwr vpwr sh_dffr\n"
+    }
+
     # leakage: CLK low, D = Q = 0; CLK low after a pulse, D = Q = 1;
     # CLK high, D = Q = 0; CLK high, D = Q = 1
     append deck "vpulse pulse 0 pwl(0 0 1n 0 1.05n $vdd 2n $vdd 2.05n 0)\n"
@@ -124,6 +133,11 @@ proc reference_deck {} {
     append deck "meas tran head_rise integ i(vhead) from=0.5n to=3.9n\n"
     append deck "meas tran head_fall integ i(vhead) from=3.9n to=7n\n"
     append deck "meas tran gate_n integ i(vgn) from=0 to=2n\nmeas tran gate_p integ i(vgp) from=0 to=2n\n"
+    foreach state {0 1} {
+        append deck "meas tran pin_$state integ i(vpin$state) from=1.9n to=4n\n"
+        append deck "meas tran pinb_$state integ i(vpinb$state) from=1.9n to=4n\n"
+        lappend names pin_$state pinb_$state
+    }
     append deck "print [join $names] head_rise head_fall gate_n gate_p\ndestroy all\n"
     append deck "tran 1n 3u 0 1n\n"
     foreach index {0 1 2 3} {
@@ -279,6 +293,56 @@ test char-2.2 {RESET_B of sh_dffr lies within 0.85 to 1.3 of its hand count, and
     list [expr {$share >= 0.85 && $share <= 1.3}] [json_value $path {sorted(d["pins"])}]
 } -result {1 {['CLK', 'CLKB', 'D', 'RESET_B']}}
 
+# A stand-in with 2 fF on CLK and 3 fF on CLKB, 1 Mohm from CLK to VPWR and
+# 2 Mohm from CLKB to D. A resistor adds to a window's charge for as long as
+# the pin is away from the resistor's far end, at 1 fF for 1 ns over 1 Mohm.
+# Each window is 2.1 ns long, and a pin is high for 1.9 ns of its rise window
+# and 0.2 ns of its fall window. CLK therefore rises at 2 - 0.2 = 1.8 fF and
+# falls at 2 + 1.9 = 3.9 fF in both states, and CLKB with D low rises at
+# 3 + 1.9 / 2 = 3.95 fF and falls at 3 - 0.2 / 2 = 2.9 fF, the other way
+# round with D high.
+test char-2.3 {the clock pin bench on a stand-in gives each pin, edge and stored state within 1% of the hand figures} -body {
+    set output [file join $scratch out_standin]
+    ::char::job sh_dffr $corner capacitance -netlist [file join $root tests cases char clock_pins.spice] \
+        -output $output -run [file join $scratch run_standin]
+    set path [file join $output sh_dffr $corner capacitance.json]
+    set result {}
+    foreach {name expected} {
+        switching.CLK.rise.Q0 1.8 switching.CLK.rise.Q1 1.8 switching.CLK.fall.Q0 3.9 switching.CLK.fall.Q1 3.9
+        switching.CLKB.rise.Q0 3.95 switching.CLKB.rise.Q1 2.9 switching.CLKB.fall.Q0 2.9 switching.CLKB.fall.Q1 3.95
+        pins.CLK 3.9 pins.CLKB 3.95
+    } {
+        set keys [join [lmap key [split $name .] {string cat {["} $key {"]}}] ""]
+        set value [expr {[json_value $path d$keys] * 1e3}]
+        if {abs($value / $expected - 1) > 0.01} {
+            lappend result "$name [format %.3f $value] fF against $expected fF"
+        }
+    }
+    set result
+} -result {}
+
+# D high and D low differ by 10% on each clock pin, so swapped states fall
+# out, and so do swapped pins. A settled pin gives back on its fall the
+# charge it took on its rise, so the two edges must agree as well.
+test char-2.4 {sh_dffr's clock pins lie within 1% of the hand-written deck at each stored state, with rise and fall within 1%} -body {
+    set path [capacitance_table]
+    set result {}
+    foreach state {0 1} {
+        foreach pin {CLK CLKB} edge {rise fall} other {fall rise} reference {pin pinb} {
+            set value [expr {[json_value $path "d\['switching'\]\['$pin'\]\['$edge'\]\['Q$state'\]"] * 1e3}]
+            set opposite [expr {[json_value $path "d\['switching'\]\['$pin'\]\['$other'\]\['Q$state'\]"] * 1e3}]
+            set charge [figure ${reference}_$state]
+            set expected [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e15}]
+            puts [format "char: sh_dffr %s at Q = %d: %s %.3f fF, %s %.3f fF, deck %.3f fF" \
+                $pin $state $edge $value $other $opposite $expected]
+            if {abs($value / $expected - 1) > 0.01 || abs($opposite / $value - 1) > 0.01} {
+                lappend result "$pin Q$state"
+            }
+        }
+    }
+    set result
+} -result {}
+
 # Leakage
 
 # The transient approaches the settled figure from above (a node in the
@@ -329,13 +393,14 @@ test char-4.1 {the head's energy at a CK rise and a CK fall lies within 0.5 fJ o
     list [json_value $path {[(e["pin"], e["related"]) for e in d["internal_power"]]}] $result
 } -result {{[('CLK', 'CK'), ('CLKB', 'CK')]} {}}
 
-# On a CK fall the supply charges CKN and CLKB inside the head; on a CK
-# rise only CLK. The fall must cost well over twice the rise.
-test char-4.2 {the head's CK fall costs more than twice its rise} -body {
+# On a CK rise the supply charges CKP and CLK inside the head, on a fall CKN
+# and CLKB, so neither edge is free. The two differ by far more than
+# char-4.1's 0.5 fJ, so a table with the edges swapped fails there.
+test char-4.2 {the head's CK rise and fall each cost energy and lie more than 2 fJ apart} -body {
     set path [head_energy]
     set rise [json_value $path {d["internal_power"][0]["rise_power"][0][0]}]
     set fall [json_value $path {d["internal_power"][0]["fall_power"][0][0]}]
-    expr {$rise > 0 && $fall > 2 * $rise}
+    expr {$rise > 0 && $fall > 0 && abs($rise - $fall) > 0.002}
 } -result 1
 
 # Failures
@@ -365,7 +430,15 @@ proc with_fake {folder script} {
     return [list $failed $message]
 }
 
-set good_log "q_clk_pin_pins = -7.3e-15\nq_clkb_pin_pins = -8.5e-15\nq_d_pin_pins = -1.1e-14\n"
+# The clock pin figures of sh_dffr and D's, with Q held at each state
+set good_log ""
+foreach state {0 1} {
+    append good_log "clk_high_q${state}_pins = [expr {$state * $vdd}]\nclk_low_q${state}_pins = [expr {$state * $vdd}]\n"
+    foreach pin {clk clkb} {
+        append good_log "q_${pin}_rise_q${state}_pins = -7.3e-15\nq_${pin}_fall_q${state}_pins = 7.3e-15\n"
+    }
+}
+append good_log "q_d_pin_pins = -1.1e-14\n"
 
 test char-5.2 {a garbled figure in ngspice's output fails the table and leaves no file, not even an old one} -body {
     set folder [fake_ngspice garbled "$good_log\nq_reset_b_pin_pins = -1.0.9e-14\n"]
@@ -405,6 +478,66 @@ test char-5.5 {the driver refuses a cell it does not know} -body {
     catch {exec [info nameofexecutable] [file join $root char char.tcl] sh_nocell 2>@1} message
     set message
 } -match glob -result {char: usage: tclsh char/char.tcl*}
+
+test char-5.6 {a clock pin bench that does not hold its stored state fails the table} -body {
+    set folder [fake_ngspice lost [string map {"clk_low_q1_pins = 1.8" "clk_low_q1_pins = 1.6"} $good_log]]
+    with_fake $folder {
+        ::char::job sh_dffr $corner capacitance -output [file join $scratch out_lost] -run [file join $scratch run_lost]
+    }
+} -result {1 {the clock pin bench for Q = 1 has Q = 1.6 V with CLK low}}
+
+# Clock pin capacitance in the Liberty
+
+# Runs the Liberty writer on the made-up tables with sh_dffr's capacitance
+# at tt replaced; returns {pin {attribute value ...} ...} of CLK and CLKB,
+# or the writer's error
+proc clock_pin_lines {switching {pins {"CLK": 0.0046, "CLKB": 0.0045, "D": 0.00118, "RESET_B": 0.00203}}} {
+    global root scratch
+    set folder [file join $scratch writer]
+    file delete -force $folder
+    file copy [file join $root tests cases char good] $folder
+    write_file [file join $folder sh_dffr tt_025C_1v80 capacitance.json] [string map [list @PINS@ $pins @SWITCHING@ $switching] \
+        {{"cell": "sh_dffr", "corner": "tt_025C_1v80", "vdd": 1.8, "temp": 25, "kind": "capacitance", "pins": {@PINS@}, "switching": {@SWITCHING@}}}]
+    set lib [file join $scratch writer.lib]
+    if {[catch {exec [info nameofexecutable] [file join $root char liberty.tcl] -char $folder tt_025C_1v80 $lib 2>@1} message]} {
+        return [regsub {\nchild process exited abnormally$} $message {}]
+    }
+    set text [read_file $lib]
+    set text [string range $text [string first {cell ("sh_dffr")} $text] end]
+    set result {}
+    foreach pin {CLK CLKB} next {CLKB D} {
+        set start [string first "pin (\"$pin\")" $text]
+        set body [string range $text $start [string first "pin (\"$next\")" $text]]
+        lappend result $pin [concat {*}[lmap {- name value} [regexp -all -inline {(\w*capacitance) : ([0-9.]+);} $body] {
+            list $name [format %g $value]
+        }]]
+    }
+    return $result
+}
+
+# The larger state differs between the edges of each pin, so a writer that
+# reads one state only, or the smaller, is caught as well.
+test char-6.1 {the writer gives rise and fall capacitance, the larger state of each, for CLK rising larger and CLKB falling larger} -body {
+    clock_pin_lines {
+        "CLK": {"rise": {"Q0": 0.0044, "Q1": 0.0046}, "fall": {"Q0": 0.0042, "Q1": 0.0041}},
+        "CLKB": {"rise": {"Q0": 0.0040, "Q1": 0.0038}, "fall": {"Q0": 0.0043, "Q1": 0.0045}}
+    }
+} -result {CLK {capacitance 0.0046 rise_capacitance 0.0046 fall_capacitance 0.0042} CLKB {capacitance 0.0045 rise_capacitance 0.004 fall_capacitance 0.0045}}
+
+test char-6.2 {rise and fall 2.02% apart are both written, and 1.99% apart are not} -body {
+    clock_pin_lines {
+        "CLK": {"rise": {"Q0": 0.0041, "Q1": 0.0041}, "fall": {"Q0": 0.004019, "Q1": 0.004019}},
+        "CLKB": {"rise": {"Q0": 0.00402, "Q1": 0.00402}, "fall": {"Q0": 0.0041, "Q1": 0.0041}}
+    } {"CLK": 0.0041, "CLKB": 0.0041, "D": 0.00118, "RESET_B": 0.00203}
+} -result {CLK {capacitance 0.0041 rise_capacitance 0.0041 fall_capacitance 0.004019} CLKB {capacitance 0.0041}}
+
+test char-6.3 {a missing state, a figure that is not a number, a missing pin and a capacitance above every edge fail the writer} -body {
+    set agreed {"rise": {"Q0": 0.0045, "Q1": 0.0046}, "fall": {"Q0": 0.0045, "Q1": 0.0046}}
+    list [clock_pin_lines "\"CLK\": {$agreed}, \"CLKB\": {\"rise\": {\"Q0\": 0.0045}, \"fall\": {\"Q0\": 0.0045, \"Q1\": 0.0044}}"] \
+        [clock_pin_lines "\"CLK\": {$agreed}, \"CLKB\": {\"rise\": {\"Q0\": 0.0045, \"Q1\": \"n/a\"}, \"fall\": {\"Q0\": 0.0045, \"Q1\": 0.0044}}"] \
+        [clock_pin_lines "\"CLK\": {$agreed}"] \
+        [clock_pin_lines "\"CLK\": {$agreed}, \"CLKB\": {$agreed}" {"CLK": 0.0046, "CLKB": 0.0047, "D": 0.00118, "RESET_B": 0.00203}]
+} -match glob -result {{*: the rise capacitance of CLKB has states Q0, expected Q0 Q1} {*: the rise capacitance of CLKB at Q1 is string, expected a number} {*: no switching capacitance for CLKB} {*: the capacitance of CLKB is 0.0047, and its largest switching figure is 0.0046}}
 
 # the reference must be read before its folder goes
 reference

@@ -10,17 +10,17 @@ set cases [file join $root tests cases clocknet]
 set built [file join $root build block]
 set runs [makeDirectory clocknet_runs]
 
-# second_2 is at the far end of the longest clock wire from the head (52 um
-# of CLK in make block-report's table), so the wire adds most there.
+# second_2 is at the far end of one of the longest clock wires from the head
+# (50 um of CLK in make block-report's table), so the wire adds most there.
 set instance second_2
 set corner tt_025C_1v80
 set spef [file join $built shale_block_nom.spef]
 
 # At tt with nom parasitics and a 0.15 ns CK transition the transient gave
-# CLK rise 270.8, CLK fall 213.4, CLKB rise 315.6 and CLKB fall 323.5 ps, and
-# OpenSTA 274.1, 220.3, 291.5 and 310.8 ps, so the worst gap is 24.1 ps on
-# CLKB rise. With the same arrivals swapped from rise to fall the largest gap
-# is 60.7 ps, and from CLK to CLKB it is 103.2 ps.
+# CLK rise 220.5, CLK fall 236.0, CLKB rise 249.5 and CLKB fall 228.6 ps, and
+# OpenSTA 225.4, 240.9, 250.2 and 229.7 ps, so the worst gap is 4.9 ps on
+# CLK. The balanced head brings the four arrivals within 30 ps of each
+# other, so swapped edges and phases no longer leave the tolerance.
 set tolerance_ps 30
 
 proc arrival_names {} {
@@ -65,6 +65,13 @@ proc largest_gap {sta transient {pairs ""}} {
         }
     }
     return $largest
+}
+
+# The largest gap at one CK transition, with the Liberty that OpenSTA read
+proc print_gap {slew gap} {
+    puts [format "clocknet: largest gap at %s ns %.1f ps, %s the %s ps tolerance, OpenSTA on %s" $slew $gap \
+        [expr {$gap <= $::tolerance_ps ? "inside" : "outside"}] $::tolerance_ps \
+        [file join lib shale_$::corner.lib]]
 }
 
 proc record {title sta transient} {
@@ -165,7 +172,7 @@ test clocknet-1.9 {the block's SPEF gives every instance on the clock nets with 
     set read [::clocknet::read_spef $spef]
     set masters [::clocknet::instances [dict get $read nets] [dict get $read delimiter]]
     lmap name [lsort -dictionary [dict keys $masters]] {list $name [dict get $masters $name]}
-} -result {{first_0 sh_dffr} {first_1 sh_dffr} {first_2 sh_dffsr} {first_3 sh_dffsr} {head sh_clkdrv} {second_0 sh_dffr} {second_1 sh_dffsr} {second_2 sh_dffr} {second_3 sh_dffsr}}
+} -result {{first_0 sh_dffr} {first_1 sh_dffr} {first_2 sh_dffsr} {first_3 sh_dffsr} {head sh_clkdrv_2} {second_0 sh_dffr} {second_1 sh_dffsr} {second_2 sh_dffr} {second_3 sh_dffsr}}
 
 # Deck
 
@@ -203,33 +210,97 @@ test clocknet-3.1 {at 0.15 ns every arrival agrees with OpenSTA within the toler
     set side(0.15) [sta_side $sta 0.15 $instance]
     set transient(0.15) [::clocknet::arrivals [file join $runs tt_0.15] $corner $spef $instance 0.15]
     record "$instance at $corner, nom, CK transition 0.15 ns" $side(0.15) $transient(0.15)
-    list [expr {abs([dict get $transient(0.15) ck_slew] - 150.0) < 0.5}] \
-        [expr {[largest_gap $side(0.15) $transient(0.15)] <= $tolerance_ps}]
+    set gap [largest_gap $side(0.15) $transient(0.15)]
+    print_gap 0.15 $gap
+    list [expr {abs([dict get $transient(0.15) ck_slew] - 150.0) < 0.5}] [expr {$gap <= $tolerance_ps}]
 } -result {1 1}
 
-test clocknet-3.2 {the tolerance catches a factor of 2, swapped phases and swapped edges} -constraints built -body {
-    set doubled [dict map {name value} $transient(0.15) {expr {2 * $value}}]
-    set gaps [list [largest_gap $side(0.15) $doubled] \
+proc swapped_gaps {} {
+    global side transient
+    list [largest_gap $side(0.15) [dict map {name value} $transient(0.15) {expr {2 * $value}}]] \
         [largest_gap $side(0.15) $transient(0.15) {clk_rise clkb_rise clk_fall clkb_fall clkb_rise clk_rise clkb_fall clk_fall}] \
         [largest_gap $side(0.15) $transient(0.15) {clk_rise clk_fall clk_fall clk_rise clkb_rise clkb_fall clkb_fall clkb_rise}] \
-        [largest_gap $side(0.15) $transient(0.15) {clk_rise clkb_fall clk_fall clkb_rise clkb_rise clk_fall clkb_fall clk_rise}]]
-    puts "clocknet: largest gaps with the transient doubled, phases swapped, edges swapped, both swapped: [lmap gap $gaps {format %.1f $gap}] ps"
-    lmap gap $gaps {expr {$gap > $tolerance_ps}}
-} -result {1 1 1 1}
+        [largest_gap $side(0.15) $transient(0.15) {clk_rise clkb_fall clk_fall clkb_rise clkb_rise clk_fall clkb_fall clk_rise}]
+}
 
-# At the sweep's slowest CK, OpenSTA's CLKB arrivals come out well after the
-# transient's, outside the tolerance, so both sides are printed and the gap
-# is not held to it. A scratch run of the head alone on the same loads put
-# most of the gap in the head's tables, which OpenSTA extrapolates past the
-# Liberty's 20 fF.
-test clocknet-3.3 {at 0.9 ns both sides are printed} -constraints built -body {
+test clocknet-3.2 {the tolerance catches a factor of 2} -constraints built -body {
+    set gaps [swapped_gaps]
+    puts "clocknet: largest gaps with the transient doubled, phases swapped, edges swapped, both swapped: [lmap gap $gaps {format %.1f $gap}] ps"
+    expr {[lindex $gaps 0] > $tolerance_ps}
+} -result 1
+
+# A listed miss (signoff/pending, plan:miss:clocknet_swaps): with the shared
+# input stage the four arrivals at second_2 lie within 30 ps of each other,
+# so swapped phases or edges stay inside the tolerance.
+test clocknet-3.2a {swapped phases, swapped edges and both stay inside the tolerance} -constraints built -body {
+    lmap gap [lrange [swapped_gaps] 1 end] {expr {$gap > $tolerance_ps}}
+} -result {0 0 0}
+
+# At the sweep's slowest CK. With sh_clkdrv, whose tables stopped at 20 fF,
+# OpenSTA extrapolated the head past them and came out 74 to 81 ps late here;
+# sh_clkdrv_2's tables cover the block's load.
+test clocknet-3.3 {OpenSTA and the transient agree within the tolerance at a 0.9 ns CK transition} -constraints built -body {
     set side(0.9) [sta_side $sta 0.9 $instance]
     set transient(0.9) [::clocknet::arrivals [file join $runs tt_0.9] $corner $spef $instance 0.9]
     record "$instance at $corner, nom, CK transition 0.9 ns" $side(0.9) $transient(0.9)
     set gap [largest_gap $side(0.9) $transient(0.9)]
-    puts [format "clocknet: largest gap at 0.9 ns %.1f ps, %s the %s ps tolerance" $gap \
-        [expr {$gap <= $tolerance_ps ? "inside" : "outside"}] $tolerance_ps]
-    expr {abs([dict get $transient(0.9) ck_slew] - 900.0) < 0.5}
-} -result 1
+    print_gap 0.9 $gap
+    list [expr {abs([dict get $transient(0.9) ck_slew] - 900.0) < 0.5}] [expr {$gap <= $tolerance_ps}]
+} -result {1 1}
+
+# The gap in two parts, from the same nets with each flip-flop's CLK and
+# CLKB replaced by a plain capacitor of its Liberty pin capacitance. OpenSTA
+# against that transient is its delay calculation of the head and the wire,
+# and that transient against the flip-flops' is the pins' own load.
+proc liberty_pin {cell pin} {
+    global root corner
+    set channel [open [file join $root lib shale_$corner.lib]]
+    set text [read $channel]
+    close $channel
+    set start [string first "cell (\"$cell\")" $text]
+    set start [string first "pin (\"$pin\")" $text $start]
+    if {$start < 0 || ![regexp -start $start {\n\s*capacitance : ([0-9.]+);} $text -> value]} {
+        error "no capacitance of $cell $pin in lib/shale_$corner.lib"
+    }
+    return $value
+}
+
+proc plain_arrivals {folder slew} {
+    global corner spef instance
+    set lines {}
+    foreach line [split [::clocknet::deck $corner $spef $instance $slew] \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        set master [lindex $tokens end]
+        if {![string match x_* [lindex $tokens 0]] || ![string match sh_dff* $master]} {
+            lappend lines $line
+            continue
+        }
+        set ports [::char::ports [::char::netlist $master] $master]
+        foreach pin {CLK CLKB} {
+            set node [lindex $tokens [expr {[lsearch -exact $ports $pin] + 1}]]
+            lappend lines "c[lindex $tokens 0]_[string tolower $pin] $node 0 [liberty_pin $master $pin]p"
+        }
+    }
+    set figures [::char::run $folder [join $lines \n]]
+    return [dict map {name value} $figures {expr {$value * 1e12}}]
+}
+
+test clocknet-3.4 {the gap is printed in two parts, with Liberty pin capacitors in place of the flip-flops} -constraints built -body {
+    set result {}
+    foreach slew {0.15 0.9} {
+        set plain [plain_arrivals [file join $runs plain_$slew] $slew]
+        puts "clocknet: $instance at $corner, CK transition $slew ns, flip-flop pins as Liberty capacitors"
+        puts [format "  %-10s %9s %9s %9s" arrival {sta ps} {plain ps} {spice ps}]
+        foreach name [arrival_names] {
+            puts [format "  %-10s %9.1f %9.1f %9.1f" $name [lindex [dict get $side($slew) $name] 0] \
+                [dict get $plain $name] [dict get $transient($slew) $name]]
+        }
+        puts [format "clocknet: largest gap at %s ns, OpenSTA to plain capacitors %.1f ps, plain capacitors to flip-flops %.1f ps" \
+            $slew [largest_gap $side($slew) $plain] \
+            [largest_gap [dict map {name value} $plain {list $value}] $transient($slew)]]
+        lappend result [expr {abs([dict get $plain ck_slew] - $slew * 1000) < 0.5}]
+    }
+    set result
+} -result {1 1}
 
 cleanupTests

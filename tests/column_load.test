@@ -1,51 +1,99 @@
-# The column load of the clkdrv_column bench against a count by hand
-package require tcltest
+# The column load of bench/clkdrv_column.tcl against a count by hand
+package require tcltest 2.5
 namespace import ::tcltest::*
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests spice.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench clkdrv_column.tcl]
+set scratch [makeDirectory column_cases]
 
-# Per phase and slice: two nfet and two pfet gates of 0.42 x 0.15 and 0.375 fF
-# of line, the bench's 3.40 um of met1 at the 10-track bit pitch (0.3 fF at the
-# old 2.72 um). Charge-based gate capacitance of a minimum device on the kit's
-# models: nfet 0.33 to 0.53 fF, pfet 0.21 to 0.45 fF (design review, R8); we
-# take the middle of each range. 8 x (2 x 0.43 + 2 x 0.33 + 0.375) = 15.16 fF.
-set hand_ff [expr {8 * (2 * 0.43 + 2 * 0.33 + 0.375)}]
-
-proc column_subckt {} {
-    set channel [open [file join $::root bench clkdrv_column.sp]]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\.subckt column_slice.*?\.ends} $text subckt]} {
-        error "no column_slice subcircuit in the bench"
-    }
-    return $subckt
+# Charge-based gate capacitance of a minimum device at tt, 1.8 V, from the
+# design review (R8): 0.53 fF a nfet gate, 0.45 fF a pfet gate. A slice
+# puts two of each on a phase, beside the bench's linear capacitor.
+set nfet_ff 0.53
+set pfet_ff 0.45
+proc hand_ff {slices} {
+    expr {$slices * (2 * $::nfet_ff + 2 * $::pfet_ff + $::column::rest_ff)}
 }
 
-# A second simulation: an ideal ramp into the same eight slices, tt, 1.8 V
-proc ideal_column_ff {} {
-    set pdk $::env(PDK_ROOT)
+# The bench's slice, renamed, with an edit of its lines
+proc slice {name edits} {
+    if {![regexp {\.subckt column_slice .*?\.ends\n} [::column::circuit 1] text]} {
+        error "no column_slice subcircuit in the bench's circuit"
+    }
+    set edited [string map [concat [list column_slice $name] $edits] $text]
+    if {$edits ne "" && $edited eq [string map [list column_slice $name] $text]} {
+        error "the edit $edits changed nothing in the slice"
+    }
+    return $edited
+}
+
+# Each column from an ideal ramp at tt, 1.8 V, 25 C in one run: {name fF}
+proc column_loads {columns} {
     set deck "* column charge from an ideal ramp\n"
-    append deck ".lib \"$pdk/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-    append deck ".param vdd=1.8\n.temp 25\n[column_subckt]\n"
-    append deck "vdd vpwr 0 1.8\nvss vgnd 0 0\n"
-    append deck "vin in 0 pwl(0 0 1n 0 1.1n 1.8)\nvq in c0 0\n"
-    for {set i 1} {$i <= 8} {incr i} {
-        append deck "xc$i c[expr {$i - 1}] c$i vpwr vgnd column_slice\n"
+    append deck [::char::models tt] "\n.temp 25\n"
+    append deck ".param rest_cap=${::column::rest_ff}f\n"
+    append deck "vpwr vpwr 0 1.8\nvin in 0 pwl(0 0 1n 0 1.1n 1.8)\n"
+    set names {}
+    foreach {name subckt slices} $columns {
+        append deck [slice $name $subckt]
+        append deck "vq_$name in ${name}_0 0\n"
+        for {set index 1} {$index <= $slices} {incr index} {
+            append deck "x${name}_$index ${name}_[expr {$index - 1}] ${name}_$index vpwr $name\n"
+        }
+        lappend names q_$name
     }
-    append deck ".tran 1p 3n\n.meas tran q integ i(vq) from=0.9n to=3n\n"
-    append deck ".meas tran column_ff param='q / 1.8 * 1e15'\n.end\n"
-    lassign [run_deck $deck] figures output
-    if {![dict exists $figures column_ff]} {
-        error "ngspice gave no column_ff:\n$output"
+    append deck ".control\ntran 5p 3n\n"
+    foreach {name subckt slices} $columns {
+        append deck "meas tran q_$name integ i(vq_$name) from=0.9n to=3n\n"
     }
-    return [dict get $figures column_ff]
+    append deck "print [join $names]\n.endc\n.end\n"
+    set figures [::char::run [file join $::scratch loads] $deck]
+    set loads [dict create]
+    foreach {name subckt slices} $columns {
+        dict set loads $name [expr {[::column::value $figures q_$name] / 1.8 * 1e15}]
+    }
+    return $loads
 }
 
-test column-against-hand {the simulated column load is within 40% of the hand count} -body {
-    set simulated [ideal_column_ff]
-    set ratio [expr {$simulated / $hand_ff}]
-    list [expr {$ratio > 0.6 && $ratio < 1.4}] [format %.1f $simulated]
-} -match glob -result {1 *}
+proc loads {} {
+    if {![info exists ::loads]} {
+        set ::loads [column_loads [list \
+            head [list] [::column::slice_count sh_clkdrv] \
+            head_2 [list] [::column::slice_count sh_clkdrv_2] \
+            gates {m=2 m=4} [::column::slice_count sh_clkdrv] \
+            capacitor {{rest_cap} {2*rest_cap}} [::column::slice_count sh_clkdrv]]]
+    }
+    return $::loads
+}
 
+# within 10% of the hand count, so that one more minimum gate on a phase is
+# already outside
+proc within {simulated hand} {
+    set ratio [expr {$simulated / $hand}]
+    return [expr {$ratio > 0.9 && $ratio < 1.1}]
+}
+
+test column-1.1 {the 8-slice column loads each phase with about 3.0 fF a slice} -body {
+    set simulated [dict get [loads] head]
+    list [within $simulated [hand_ff 8]] [expr {abs($simulated / 8 - 3.0) < 0.1}]
+} -result {1 1}
+
+test column-1.2 {the 16-slice column of sh_clkdrv_2 agrees with the hand count} -body {
+    set simulated [dict get [loads] head_2]
+    list [within $simulated [hand_ff 16]] [expr {abs($simulated / 16 - 3.0) < 0.1}]
+} -result {1 1}
+
+test column-1.3 {slices with twice the gates fall outside the hand count} -body {
+    within [dict get [loads] gates] [hand_ff 8]
+} -result 0
+
+test column-1.4 {slices with twice the linear capacitor fall outside the hand count} -body {
+    within [dict get [loads] capacitor] [hand_ff 8]
+} -result 0
+
+test column-1.5 {an edit that misses the slice is refused} -body {
+    slice wrong {m=3 m=6}
+} -returnCodes error -result {the edit m=3 m=6 changed nothing in the slice}
+
+removeDirectory column_cases
 cleanupTests

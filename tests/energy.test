@@ -264,7 +264,7 @@ test energy-5.2 {a missing netlist fails before any run} -body {
 
 test energy-5.3 {a garbled netlist fails before any run} -body {
     set paths [::energy::netlists]
-    dict set paths sh_clkdrv [file join $cases garbled_device.spice]
+    dict set paths $::energy::head [file join $cases garbled_device.spice]
     ::energy::measure {{ours 0}} buffered $vdd $header $paths [file join $scratch garbled] 2
 } -returnCodes error -match glob -result {garbled_device.spice line 3: unreadable device *}
 

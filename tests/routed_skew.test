@@ -237,26 +237,26 @@ test skew-3.14 {a negative slack with its pin is read} -body {
 # Liberty; a Liberty rebuilt from changed cells moves them, and then these
 # resistances are found again with the check
 test skew-4.1 {a skew just past the limit fails and names the flip-flop} -constraints openroad -body {
-    lassign [run_pair past 44000] status output
+    lassign [run_pair past 66000] status output
     list $status [expr {[worst_of $output] > 175.0 && [worst_of $output] < 178.0}] \
         [regexp -line {^  ff \(sh_dffr\) by [0-9.]+ ps$} $output] [lindex [split $output \n] end]
 } -result {1 1 1 {skew: FAIL, flip-flops past the limit at tt_025C_1v80}}
 
 test skew-4.2 {a skew just inside the limit passes} -constraints openroad -body {
-    lassign [run_pair inside 43000] status output
+    lassign [run_pair inside 65000] status output
     list $status [expr {[worst_of $output] > 172.0 && [worst_of $output] < 175.0}] \
         [regexp -line {^past the limit: none} $output] [lindex [split $output \n] end]
 } -result {0 1 1 {skew: pass}}
 
-# the head's CLK output with 4.30 fF of flip-flop pin and 15.68 or 15.72 fF of
-# wire, against the Liberty's 20 fF max_capacitance
+# sh_clkdrv's CLK output with 4.40 fF of flip-flop pin and 28.08 or 28.10 fF
+# of wire, against the Liberty's 32.50 fF max_capacitance at tt
 test skew-4.8 {a head load just inside max_capacitance passes} -constraints openroad -body {
-    lassign [run_pair cap_inside 5 "" 15.68] status output
+    lassign [run_pair cap_inside 5 "" 28.08] status output
     list $status [lindex [split $output \n] end]
 } -result {0 {skew: pass}}
 
 test skew-4.9 {a head load just past max_capacitance fails and names the pin} -constraints openroad -body {
-    lassign [run_pair cap_past 5 "" 15.72] status output
+    lassign [run_pair cap_past 5 "" 28.10] status output
     list $status [regexp -line {^past the limit: none} $output] \
         [regexp -line {^  at 0.15 ns: head/CLK max_capacitance slack -0.0000[0-9]$} $output] \
         [lindex [split $output \n] end]
@@ -314,30 +314,42 @@ proc run_gate {name rows {block_dir ""}} {
     list $failed [lindex $lines end]
 }
 
-# the pair standing in for a block that passes: its netlist and one SPEF for
-# both corners
-proc passing_block {} {
+# the pair standing in for a block: its netlist and one SPEF for both
+# corners, with CLK's resistance setting the skew
+proc pair_block {name ohms} {
     global cases
-    set folder [makeDirectory passing_block]
+    set folder [makeDirectory $name]
     set channel [open [file join $cases pair.v]]
     set text [read $channel]
     close $channel
     write_file [file join $folder shale_block.v] [string map {{module pair} {module shale_block}} $text]
     foreach rc {nom max} {
-        write_file [file join $folder shale_block_$rc.spef] [pair_spef 5]
+        write_file [file join $folder shale_block_$rc.spef] [pair_spef $ohms]
     }
     return $folder
 }
 
+proc passing_block {} {
+    pair_block passing_block 5
+}
+
+proc failing_block {} {
+    pair_block failing_block 66000
+}
+
 set miss_row "plan:miss:routed_skew    the routed block fails its limits"
 
-test skew-5.1 {the routed block fails the gate without its row} -constraints {built openroad} -body {
-    run_gate unlisted {}
-} -result {1 {skew: FAIL, flip-flops past the limit at tt_025C_1v80; pins past a Liberty limit at tt_025C_1v80; flip-flops past the limit at ss_100C_1v60; pins past a Liberty limit at ss_100C_1v60}}
+test skew-5.1 {a failing block fails the gate without its row} -constraints {built openroad} -body {
+    run_gate unlisted {} [failing_block]
+} -result {1 {skew: FAIL, flip-flops past the limit at tt_025C_1v80}}
 
-test skew-5.2 {the routed block passes the gate as a listed miss} -constraints {built openroad} -body {
-    run_gate listed [list $miss_row]
+test skew-5.2 {a failing block passes the gate as a listed miss} -constraints {built openroad} -body {
+    run_gate listed [list $miss_row] [failing_block]
 } -match glob -result {0 {routed skew: fails its limits, a listed miss*}}
+
+test skew-5.2a {the routed block passes the gate without the row} -constraints {built openroad} -body {
+    run_gate routed {}
+} -result {0 {skew: pass}}
 
 test skew-5.3 {a passing block with the row left in fails the gate} -constraints {built openroad} -body {
     run_gate stale [list $miss_row] [passing_block]

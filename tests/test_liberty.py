@@ -26,7 +26,7 @@ PATCH = ROOT / "tests" / "faults" / "liberty_energy_doubled.patch"
 FIXTURE_MODE = os.environ.get("SHALE_LIBERTY_FIXTURES", "") not in ("", "0")
 
 CORNERS = {"tt_025C_1v80": {"vdd": 1.8, "temp": 25.0}, "ss_100C_1v60": {"vdd": 1.6, "temp": 100.0}}
-CELLS = ("sh_clkdrv", "sh_dffr", "sh_dffsr")
+CELLS = ("sh_clkdrv", "sh_clkdrv_2", "sh_dffr", "sh_dffsr")
 SITE = (0.46, 3.40)
 CONSTRAINTS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
 

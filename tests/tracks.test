@@ -33,8 +33,8 @@ proc matching {run pattern} {
 # Committed cells
 
 test tracks-1.1 {the committed cells match their tables} -body {
-    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl cells/sh_dffr/sh_dffr.tcl cells/sh_dffsr/sh_dffsr.tcl
-} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table} {sh_dffr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear} {sh_dffsr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear}}}
+    tracks $root cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl cells/sh_clkdrv_2/sh_clkdrv_2.tcl cells/sh_dffr/sh_dffr.tcl cells/sh_dffsr/sh_dffsr.tcl
+} -result {0 {{sh_tap: pass, li1 met1 met2 match the table} {sh_clkdrv: pass, li1 met1 met2 match the table} {sh_clkdrv_2: pass, li1 met1 met2 match the table} {sh_dffr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear} {sh_dffsr: pass, li1 met1 met2 match the table, via2 keep-out clear for D and Q, control columns clear}}}
 
 # Moved wires
 
@@ -119,7 +119,7 @@ test tracks-6.1 {the wire_half_track fault fails make check-tracks with its stra
     matching [tracks $copy cells/sh_tap/sh_tap.tcl cells/sh_clkdrv/sh_clkdrv.tcl] {*stray li1 near li1h.4*}
 } -cleanup {
     file delete -force $copy
-} -result {1 {{sh_clkdrv: stray li1 near li1h.4: locali 1.295 1.445 2.385 1.615 um (.mag line 219, undeclared 1.545 1.445 2.215 1.615)}}}
+} -result {1 {{sh_clkdrv: stray li1 near li1h.4: locali 1.295 1.445 2.845 1.615 um (.mag line 296, undeclared 1.465 1.445 2.595 1.615)}}}
 
 # Data pin access. Every keep-out case has D (or Q) with its via2 site on
 # half column 9, x = 2.07.

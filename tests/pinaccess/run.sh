@@ -6,7 +6,7 @@ cd "$(dirname "$0")/../.."
 root=$PWD
 
 # cells to prove, each read from build/lef/CELL.lef
-cells="sh_clkdrv sh_dffr sh_dffsr"
+cells="sh_clkdrv sh_clkdrv_2 sh_dffr sh_dffsr"
 
 openroad=${OPENROAD:-openroad}
 threads=2

@@ -21,11 +21,12 @@ so in its first line.
 | cell | function | size | state |
 |---|---|---|---|
 | `sh_tap` | n-well to VPWR, substrate to VGND | 2 sites | drawn |
-| `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column | 10 sites | drawn |
+| `sh_clkdrv` | column head: CK in, CLK and CLKB out for an 8-slice column, rated 32.5 fF a phase at tt | 14 sites | drawn |
+| `sh_clkdrv_2` | the same head with twice the output drive, rated 58.4 fF a phase at ss | 22 sites | drawn |
 | `sh_dffr` | rising-edge D flip-flop, asynchronous active-low reset, clock phases from the head | 21 sites | drawn |
 | `sh_dffsr` | as `sh_dffr` with asynchronous active-low set; reset wins | 26 sites | drawn |
 
-Liberty at tt_025C_1v80 and ss_100C_1v60 for sh_clkdrv, sh_dffr and sh_dffsr
+Liberty at tt_025C_1v80 and ss_100C_1v60 for sh_clkdrv, sh_clkdrv_2, sh_dffr and sh_dffsr
 is in `lib/`, characterised by `char/` (the Characterisation page). The other flip-flops,
 the inverters and reg8 are not built yet;
 `signoff/pending` lists every part of the plan that is still open.
@@ -33,18 +34,21 @@ the inverters and reg8 are not built yet;
 ## Energy
 
 The column energy bench (`bench/energy.tcl`, signoff bench `energy_column`,
-the Column energy page) runs the extracted head with eight extracted
+the Column energy page) runs the extracted `sh_clkdrv_2` with eight extracted
 `sh_dffr` beside eight extracted `sky130_fd_sc_hd__dfrtp_1`, with CK and D
 through kit buffers on a counted supply, at data activity 0, 0.5 and 1. At tt
 (`signoff sim signoff/shale.toml energy_column --corner tt_025C_1v80`):
 
 | activity | ours (fJ/cycle) | eight dfrtp_1 (fJ/cycle) | ratio | budget |
 |---|---|---|---|---|
-| 0 | 286.2 | 428.1 | 0.668 | 0.55 |
-| 0.5 | 527.1 | 664.6 | 0.793 | 0.70 |
-| 1 | 768.0 | 900.5 | 0.853 | |
+| 0 | 405.5 | 428.1 | 0.947 | 0.55 |
+| 0.5 | 648.9 | 664.6 | 0.976 | 0.70 |
+| 1 | 892.1 | 900.5 | 0.991 | |
 
-The budget is not met yet; both rows stand in `signoff/pending`. A switched
+The budget is not met; both rows stand in `signoff/pending`. The head's own
+nets take 161.6 fJ a cycle of that. Under `sh_clkdrv`, which the column will
+use once the flip-flops' clock pins meet their budget, the ratios are 0.768,
+0.859 and 0.902 (`tclsh bench/energy.tcl -head sh_clkdrv`). A switched
 C V² sum over every extracted net checks each side and each supply's share
 at every activity.
 
@@ -57,7 +61,7 @@ at every activity.
 change, `make specify` rewrites the models' specify blocks from the tt
 Liberty, and `make mag` redraws each `.mag` from its table. `make test` also
 runs the OpenROAD pin access test (`make pinaccess`, `tests/pinaccess/run.sh`).
-It places the built sh_clkdrv, sh_dffr and sh_dffsr in every row
+It places the built sh_clkdrv, sh_clkdrv_2, sh_dffr and sh_dffsr in every row
 orientation, has the detailed router find an access point on every signal
 pin, and checks that each negative case fails for its reason. `make block`
 (part of `make`) places and routes a small block of every row cell with
@@ -65,8 +69,8 @@ OpenROAD (`block/pnr.tcl`) and writes its GDS with Magic (`block/gds.tcl`);
 signoff's `routed` check takes the two from `build/block/`. `make
 block-skew` extracts the block's parasitics with OpenRCX and checks the CLK
 to CLKB skew at every flip-flop in OpenSTA against the routed-block limit
-(`block/skew.tcl`); `make test` runs it as `make routed-skew`, where the
-block's present failure is a listed miss. `make energy` runs the column
+(`block/skew.tcl`); `make test` runs it as `make routed-skew`, which fails
+unless the block passes or its failure is a listed miss. `make energy` runs the column
 energy bench at tt on its own (`tclsh bench/energy.tcl -drive ideal` drives
 the pins from ideal sources instead).
 
