@@ -51,16 +51,62 @@ proc ::char::corner {name} {
 }
 
 # The kit's combined models, one section per process
-proc ::char::models {process} {
+# The kit's section for the process, with its includes made absolute. A
+# deck that names the section with .lib takes ngspice about 9 s to read,
+# and the same files included directly well under 1 s.
+proc ::char::models {process {library ""}} {
     global env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
+    if {$library eq ""} {
+        if {![info exists env(PDK_ROOT)]} {
+            error "PDK_ROOT is not set"
+        }
+        set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     }
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     if {![file isfile $library]} {
         error "no kit library at $library"
     }
-    return ".lib \"$library\" $process"
+    set channel [open $library]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {!$inside} {
+            set inside [expr {[string tolower [lindex $words 0]] eq ".lib" && [llength $words] == 2
+                && [lindex $words 1] eq $process}]
+            continue
+        }
+        switch -- [string tolower [lindex $words 0]] {
+            .endl {
+                return [join $lines \n]
+            }
+            .include {
+                set path [string trim [lindex $words 1] {"'}]
+                if {[file pathtype $path] ne "absolute"} {
+                    set path [file join [file dirname $library] $path]
+                }
+                if {![file isfile $path]} {
+                    error "$library, section $process: no model file $path"
+                }
+                lappend lines ".include \"$path\""
+            }
+            .param {
+                lappend lines [string trim $line]
+            }
+            "" - "*" {
+            }
+            default {
+                if {![string match {\**} [lindex $words 0]]} {
+                    error "$library, section $process: cannot read \"$line\""
+                }
+            }
+        }
+    }
+    if {$inside} {
+        error "$library, section $process: no .endl"
+    }
+    error "no section $process in $library"
 }
 
 # Title line, models, temperature and the netlists of a deck

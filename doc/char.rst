@@ -25,8 +25,10 @@ step                       what it does
                            compares every table with ``build/char/``
 =========================  ====================================================
 
-Loading the kit's models takes about 5 s, so each process runs one whole
-table (a cell, a corner and a kind) in ngspice's control language, with one
+The kit's models are included file by file from the section of
+``sky130.lib.spice`` for the corner's process, because ngspice takes about
+9 s to read them through the ``.lib`` line and under a second this way.
+Each process still runs one whole table (a cell, a corner and a kind) in ngspice's control language, with one
 thread, in its own folder under ``build/char/run/``, and a pool of ``nproc``
 workers runs the processes. Thresholds and the input ramp follow the kit's
 own Liberty: delay at 50%, slew from 20% to 80%, and a straight ramp whose

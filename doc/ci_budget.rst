@@ -98,11 +98,15 @@ tests`` is about two minutes on one core.
 
 The two column heads added characterisation time. Each head's CK table now
 runs 65 transients, 40 of them for the rated-load search (the Column heads
-page): in one ``make build/char/.done`` on 8 cores, with nothing else
-running, the four head tables took 60.8 and 61.6 s for sh_clkdrv and 115.6
-and 122.8 s for sh_clkdrv_2 at ss and tt, and the whole of ``char/char.tcl``
-and ``char/constraint.tcl`` 6 min 11 s. The tables start first in the pool,
-so the longest of them overlaps the flip-flops' work. The column benches
+page). In a clean clone under ``.ci/run`` on 2 cores, on a slow day,
+``char/char.tcl`` took 1003 s: the four head CK tables 117 to 222 s each, and
+a leakage table, which runs no transient, 17 to 33 s, nearly all of it
+ngspice reading the kit's models through their ``.lib`` line. A deck that
+loads only the models took 9.0 s that way and 0.4 s with the same files
+included directly, with the same drain current to six digits, so
+``::char::models`` now writes the section's includes itself. The rebuilt
+Liberty is identical, and a leakage table takes 0.5 s. Both drivers then
+took 4 min 46 s on 6 workers beside another CI run. The column benches
 ``clkdrv_column`` and ``clkdrv_2_column`` took 5.8 and 17.1 s at tt inside
 the signoff run, and ``vectors_sh_clkdrv_2`` adds one more vector session a
 corner. ``tests/rating.test`` takes about 35 s, ``tests/clocknet.test`` about

@@ -459,7 +459,9 @@ signoff ``routed`` at review with three seeds.
      - sh_end fills every gap; LEF ports are the declared pin shapes with
        the rest of the net as obstruction; cuts near ports reach the router.
      - Open (``plan:review:R26``): sh_end, the filler step and the new LEF
-       ports are not built. Re-placed with the 21-site sh_dffr, the
-       library's own block fails ``routed`` on both causes, a 0.92 um gap
-       before a tap and a via1 beside a cell's own on the CLK pin
+       ports are not built. Re-placed with the 21-site sh_dffr under the
+       first head, the library's own block failed ``routed`` on both causes,
+       a 0.92 um gap before a tap and a via1 beside a cell's own on the CLK
+       pin. Under sh_clkdrv_2 its placement happens to avoid both, and it
+       fails ``routed`` only because no block places sh_clkdrv
        (``shale:routed`` in ``signoff/pending``).

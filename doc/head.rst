@@ -64,7 +64,7 @@ Pins
 =======  =========  ==============================================
 pin      direction  layer and column (both heads)
 =======  =========  ==============================================
-CK       input      met1, half column 4
+CK       input      met1, half columns 3 and 4
 CLK      output     met1, gate column 5 (half columns 10 and 11)
 CLKB     output     met1, gate column 9 (half columns 18 and 19)
 VPWR     supply     met2 rail, top edge
@@ -142,9 +142,13 @@ rating, so reg8 is to be tiled under ``sh_clkdrv_2`` until the flip-flops'
 pins come down to their 3.0 fF budget (design review R21). The routed block
 (the Routed block page) puts 50 to 61 fF a phase on ``sh_clkdrv_2``.
 
-The rating is an upper bound only. A column much lighter than the nominal
-one is not searched, and CLKB, whose driver is the stronger, leads by more
-as the load falls.
+The rating is an upper bound only. CLKB's driver is the stronger, so it
+makes up the extra stage only under a heavy column, and the skew changes
+sign as the load grows. At half the nominal column CLKB comes late by more
+than 30 ps at ss: 46.8 ps at CK rise under ``sh_clkdrv`` with 4 slices
+(11.7 fF) and 51.7 ps under ``sh_clkdrv_2`` with 8 slices (23.5 fF). The
+Liberty states no lower bound, and the miss stands in ``signoff/pending``
+(``plan:miss:head_light_load``, test rating-5.1).
 
 Energy
 ------

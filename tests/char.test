@@ -539,6 +539,37 @@ test char-6.3 {a missing state, a figure that is not a number, a missing pin and
         [clock_pin_lines "\"CLK\": {$agreed}, \"CLKB\": {$agreed}" {"CLK": 0.0046, "CLKB": 0.0047, "D": 0.00118, "RESET_B": 0.00203}]
 } -match glob -result {{*: the rise capacitance of CLKB has states Q0, expected Q0 Q1} {*: the rise capacitance of CLKB at Q1 is string, expected a number} {*: no switching capacitance for CLKB} {*: the capacitance of CLKB is 0.0047, and its largest switching figure is 0.0046}}
 
+# Model reader
+
+# One nfet's drain current at 1.8 V on its gate and drain, in uA, with the
+# models given
+proc nfet_current {folder models} {
+    set deck "* one nfet\n$models\n.temp 25\nvd d 0 1.8\n"
+    append deck "xn d d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    append deck ".control\nop\necho id = \$&i(vd)\n.endc\n.end\n"
+    set figures [::char::run $folder $deck]
+    return [expr {-[dict get $figures id] * 1e6}]
+}
+
+test char-8.1 {the kit's tt section read into includes gives the nfet the current the .lib line gives} -body {
+    set direct [nfet_current [file join $scratch models_direct] [::char::models tt]]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set listed [nfet_current [file join $scratch models_lib] ".lib \"$library\" tt"]
+    list [expr {$direct > 50}] [expr {abs($direct - $listed) <= 1e-6 * $listed}]
+} -result {1 1}
+
+test char-8.2 {a section the kit does not have fails} -body {
+    ::char::models nokit
+} -returnCodes error -match glob -result {no section nokit in *sky130.lib.spice}
+
+test char-8.3 {a line the reader cannot take fails with the line} -body {
+    ::char::models tt [file join $root tests cases char garbled_models.lib]
+} -returnCodes error -match glob -result {*garbled_models.lib, section tt: cannot read ".incldue continuous/models_fet.spice"}
+
+test char-8.4 {a section without its end fails} -body {
+    ::char::models tt [file join $root tests cases char unclosed_models.lib]
+} -returnCodes error -match glob -result {*unclosed_models.lib, section tt: no .endl}
+
 # the reference must be read before its folder goes
 reference
 removeDirectory char_cases

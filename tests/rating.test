@@ -207,5 +207,24 @@ test rating-4.1 {the bench holds at the rated load and fails one step past it} -
     lappend results $count
 } -result {1 1 0 1 20}
 
+# A listed miss (signoff/pending, plan:miss:head_light_load): CLKB's driver
+# is the stronger, so it catches up the extra stage only under a heavy
+# column, and a column half as long leaves CLKB late by more than 30 ps at
+# ss. The rating bounds the load from above only.
+test rating-5.1 {each head's column at half its length misses the skew limit at ss} -body {
+    set setting [::char::corner ss_100C_1v60]
+    set header "[::char::models [dict get $setting process]]\n.temp [dict get $setting temp]"
+    set saved $::column::slices
+    set results {}
+    foreach {cell count} {sh_clkdrv 4 sh_clkdrv_2 8} {
+        set ::column::slices [list $cell $count]
+        set worst [lindex [::column::run $cell $header [::char::netlist $cell] [dict get $setting vdd] \
+            [file join $scratch half_$cell]] 1]
+        lappend results [::column::holds $worst]
+    }
+    set ::column::slices $saved
+    set results
+} -result {0 0}
+
 removeDirectory rating_cases
 cleanupTests
