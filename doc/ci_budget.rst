@@ -111,3 +111,8 @@ took 4 min 46 s on 6 workers beside another CI run. The column benches
 the signoff run, and ``vectors_sh_clkdrv_2`` adds one more vector session a
 corner. ``tests/rating.test`` takes about 35 s, ``tests/clocknet.test`` about
 90 s and ``tests/char.test`` about 85 s on one core each.
+
+With the heads and the model reader, ``CI=true HOME=$(mktemp -d) taskset -c
+0,1 bash .ci/run`` in a clean clone was green in 33 min 5 s, with ``make
+test`` at 1951 s. In its signoff run ``spec`` took 338 s, ``arcs`` 229 s and
+``faults`` 99 s.

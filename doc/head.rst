@@ -36,8 +36,10 @@ I4       CKP, CLKB    4 x 0.42 / 0.15      4 x 0.72 / 0.15      6 x 0.42 / 0.15 
 The p row is 0.72 um wide, the most the row allows under a gate contact on
 pc.p, because the pfets set the slower edge of every stage. The sizes were
 chosen in schematic sweeps over the column model below (scratch decks, not
-kept) and then checked on the extracted cells, where wiring moved the rising
-CK edge by about 10 ps. The plan's counts (13 and 17 transistors) do not hold
+kept) and then checked on the extracted cells. Extracted, CLKB came out 20
+to 30 ps later at the CK rise at ss than in the schematic, so I4 of
+``sh_clkdrv`` took a fourth n finger and I3 of ``sh_clkdrv_2`` a fourth
+finger in each row. The plan's counts (13 and 17 transistors) do not hold
 the skew: the design review, R21, gives the failing case.
 
 ``sh_clkdrv`` has 20 transistors in 14 sites and ``sh_clkdrv_2`` 36 in 22
