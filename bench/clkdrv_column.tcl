@@ -38,10 +38,6 @@ proc ::column::slice_count {cell} {
     return [dict get $slices $cell]
 }
 
-proc ::column::seconds {ns} {
-    return [format %.6e [expr {$ns * 1e-9}]]
-}
-
 # CK events of one slew: rise start, fall start, stop, full ramp (ns)
 proc ::column::timing {slew} {
     variable start
@@ -54,8 +50,8 @@ proc ::column::timing {slew} {
 
 proc ::column::ck_points {slew vdd} {
     lassign [timing $slew] rise fall stop ramp
-    return [list 0 0 [seconds $rise] 0 [seconds [expr {$rise + $ramp}]] $vdd \
-        [seconds $fall] $vdd [seconds [expr {$fall + $ramp}]] 0]
+    return [list 0 0 [::char::seconds $rise] 0 [::char::seconds [expr {$rise + $ramp}]] $vdd \
+        [::char::seconds $fall] $vdd [::char::seconds [expr {$fall + $ramp}]] 0]
 }
 
 # The column model on both phases. The linear capacitor of a slice is the
@@ -99,12 +95,12 @@ proc ::column::measures {suffix slew vdd far_clk far_clkb} {
         "clk_slew_fall trig v($far_clk) val=$high fall=1 targ v($far_clk) val=$low fall=1" \
         "clkb_slew_fall trig v($far_clkb) val=$high fall=1 targ v($far_clkb) val=$low fall=1" \
         "clkb_slew_rise trig v($far_clkb) val=$low rise=1 targ v($far_clkb) val=$high rise=1" \
-        "q_clk integ i(vqclk) from=[seconds $rise] to=[seconds $fall]" \
-        "q_clkb integ i(vqclkb) from=[seconds $fall] to=[seconds $stop]" \
-        "clk_high find v($far_clk) at=[seconds [expr {$fall - 0.01}]]" \
-        "clkb_low find v($far_clkb) at=[seconds [expr {$fall - 0.01}]]" \
-        "clk_low find v($far_clk) at=[seconds [expr {$stop - 0.01}]]" \
-        "clkb_high find v($far_clkb) at=[seconds [expr {$stop - 0.01}]]"]
+        "q_clk integ i(vqclk) from=[::char::seconds $rise] to=[::char::seconds $fall]" \
+        "q_clkb integ i(vqclkb) from=[::char::seconds $fall] to=[::char::seconds $stop]" \
+        "clk_high find v($far_clk) at=[::char::seconds [expr {$fall - 0.01}]]" \
+        "clkb_low find v($far_clkb) at=[::char::seconds [expr {$fall - 0.01}]]" \
+        "clk_low find v($far_clk) at=[::char::seconds [expr {$stop - 0.01}]]" \
+        "clkb_high find v($far_clkb) at=[::char::seconds [expr {$stop - 0.01}]]"]
     set text ""
     set names {}
     foreach line $lines {
@@ -137,7 +133,7 @@ proc ::column::transient {suffix slew vdd far_clk far_clkb {judged 0}} {
     variable step
     lassign [timing $slew] rise fall stop ramp
     set text "alter @vck\[pwl\] = \[ [ck_points $slew $vdd] \]\n"
-    append text "tran [seconds $step] [seconds $stop] 0 [seconds $step]\n"
+    append text "tran [::char::seconds $step] [::char::seconds $stop] 0 [::char::seconds $step]\n"
     append text [measures $suffix $slew $vdd $far_clk $far_clkb]
     if {$judged} {
         append text [judgement $suffix]

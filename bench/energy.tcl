@@ -17,7 +17,6 @@ namespace eval ::energy {
     # reg8's head: sh_clkdrv_2 while eight sh_dffr load a phase past
     # sh_clkdrv's max_capacitance
     variable head sh_clkdrv_2
-    variable heads {sh_clkdrv sh_clkdrv_2}
     variable flop sh_dffr
     variable kit_flop sky130_fd_sc_hd__dfrtp_1
     variable driver sky130_fd_sc_hd__buf_2
@@ -961,7 +960,7 @@ proc ::energy::cores {} {
 proc ::energy::main {arguments} {
     variable activities
     variable head
-    variable heads
+    set heads [dict keys $::char::head_loads]
     set usage "usage: tclsh bench/energy.tcl ?-corner NAME? ?-drive buffered|ideal? ?-head NAME? ?-jobs N? ?-folder DIR?"
     set options [dict create -corner [::char::environment SIGNOFF_CORNER] -drive buffered \
         -head $head -jobs [cores] -folder [::char::environment SIGNOFF_DIR]]

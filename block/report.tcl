@@ -346,8 +346,8 @@ proc clock_paths {net} {
             lappend sinks $iterm
         }
     }
-    if {$driver eq "" || [[[$driver getInst] getMaster] getName] ni {sh_clkdrv sh_clkdrv_2}} {
-        fail "net [$net getName] is not driven by a column head"
+    if {$driver eq "" || [[$driver getMTerm] getName] ni {CLK CLKB}} {
+        fail "net [$net getName] is not driven by a column head's CLK or CLKB output"
     }
     set sources [nodes_on_pin $edges [pin_boxes $driver]]
     if {![llength $sources]} {

@@ -77,25 +77,22 @@ if {[catch {read_spef @SPEF@} message]} { stop "read_spef: $message" }
 
 set heads {}
 set flops {}
+# a head drives CLK and CLKB, a flip-flop takes them
 foreach cell [get_cells *] {
     set master [get_property $cell ref_name]
     set name [get_full_name $cell]
-    if {$master in {sh_clkdrv sh_clkdrv_2}} {
-        lappend heads $name
-        continue
-    }
-    set clocked 0
+    set directions {}
     foreach pin {CLK CLKB} {
         set found [get_pins -quiet $name/$pin]
-        if {[llength $found] && [get_property $found direction] eq "input"} {
-            incr clocked
-        }
+        lappend directions [expr {[llength $found] ? [get_property $found direction] : ""}]
     }
-    if {$clocked == 2} {
+    if {$directions eq {output output}} {
+        lappend heads $name
+    } elseif {$directions eq {input input}} {
         lappend flops [list $name $master]
     }
 }
-if {![llength $heads]} { stop "no column head (sh_clkdrv or sh_clkdrv_2) in @TOP@" }
+if {![llength $heads]} { stop "no column head with CLK and CLKB outputs in @TOP@" }
 if {![llength $flops]} { stop "no flip-flop with CLK and CLKB inputs in @TOP@" }
 
 set ports {}

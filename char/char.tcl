@@ -60,10 +60,6 @@ proc ::char::has_set {cell} {
 
 # Deck pieces
 
-proc ::char::seconds {ns} {
-    return [format %.6e [expr {$ns * 1e-9}]]
-}
-
 proc ::char::farads {pf} {
     return [format %.6e [expr {$pf * 1e-12}]]
 }

@@ -37,6 +37,10 @@ proc ::char::load_index {cell} {
     return $loads
 }
 
+proc ::char::seconds {ns} {
+    return [format %.6e [expr {$ns * 1e-9}]]
+}
+
 proc ::char::is_head {cell} {
     variable head_loads
     return [dict exists $head_loads $cell]

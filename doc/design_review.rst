@@ -354,7 +354,7 @@ Magic's extraction table, and R25 rests on reading the circuit.
        column model at about 24 fF a phase gave 63.3 ps at ss with 13
        transistors (I1 1/1, I2 2/2, I3 1/1, I4 2/3, n and p fingers) and
        32.0 ps with 14 (I3 1/2). The heads are drawn with 20 transistors in
-       14 sites and 36 in 22 sites (the Column heads page).
+       14 sites and 34 in 22 sites (the Column heads page).
      - Open (``plan:review:R21``). The heads are built and rated: the
        Liberty's max_capacitance, the largest column load at which the
        column bench still holds 30 ps and 250 ps over every CK slew, is

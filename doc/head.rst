@@ -42,10 +42,37 @@ to 30 ps later at the CK rise at ss than in the schematic, so I4 of
 finger in each row. The plan's counts (13 and 17 transistors) do not hold
 the skew: the design review, R21, gives the failing case.
 
-``sh_clkdrv`` has 20 transistors in 14 sites and ``sh_clkdrv_2`` 36 in 22
+``sh_clkdrv`` has 20 transistors in 14 sites and ``sh_clkdrv_2`` 34 in 22
 sites. Each row is closed by a dummy tied to its supply at both ends, and
 ``sh_clkdrv_2`` has two more n dummies under the p fingers of I4 that have
 no n partner.
+
+Before and after
+----------------
+
+The first head (``sh_clkdrv`` at 31db7dc: I1 and I3 both on CK, I2 after
+I1) beside the two heads now. Pin capacitance is from the tt Liberty, wire is
+the sum of the Cw elements on each net in the netlist of ``signoff extract
+signoff/shale.toml CELL``, and the head's energy is its own term in
+``energy_column`` under eight ``sh_dffr`` (``tclsh bench/energy.tcl -head
+CELL`` at tt, activity 0; the first head's from the sh_dffr landing).
+
+=================================  ===============  ===============  ===============
+figure                             first head       sh_clkdrv        sh_clkdrv_2
+=================================  ===============  ===============  ===============
+sites, area                        10, 15.64 um²    14, 21.90 um²    22, 34.41 um²
+transistors (with off dummies)     12               20               34
+CK pin capacitance                 6.78 fF          4.35 fF          4.44 fF
+wire on CK                         1.74 fF          1.27 fF          1.29 fF
+wire on CKN                        1.22 fF          1.71 fF          3.73 fF
+wire on CKP                        none             1.61 fF          2.75 fF
+wire on CLK and CLKB               0.70, 0.76 fF    0.69, 0.97 fF    1.10, 1.73 fF
+head's own energy a cycle          34.5 fJ          85.3 fJ          161.6 fJ
+=================================  ===============  ===============  ===============
+
+The CK pin fell because only the input stage sees CK. Everything behind it
+grew: CKN now drives I2 and I3, CKP drives I4, and CLKB's driver has twice
+the fingers, so the head's energy is 2.5 and 4.7 times the first head's.
 
 Layout
 ------

@@ -57,8 +57,8 @@ proc ramps {initial moves} {
     set level $initial
     foreach {edge target} $moves {
         lassign $edge centre width
-        lappend points [::column::seconds [expr {$centre - $width / 2}]] $level \
-            [::column::seconds [expr {$centre + $width / 2}]] $target
+        lappend points [::char::seconds [expr {$centre - $width / 2}]] $level \
+            [::char::seconds [expr {$centre + $width / 2}]] $target
         set level $target
     }
     return $points
@@ -248,6 +248,30 @@ test bench-4.7 {a missing cell name is refused} -body {
     catch {exec [info nameofexecutable] [file join $root bench clkdrv_column.tcl] -schematic} message
     set message
 } -result {column: usage: tclsh bench/clkdrv_column.tcl CELL ?-corner NAME? ?-schematic?}
+
+# The rated-load search judges with the bench's own limits, so they must be
+# the specification's rows for both heads.
+proc spec_max {name} {
+    set channel [open [file join $::root signoff shale.toml]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach block [lrange [split [regsub -all {\[\[spec\]\]} $text \x01] \x01] 1 end] {
+        if {[regexp -line "^name = \"$name\"$" $block] && [regexp -line {^max = ([0-9.]+)$} $block -> value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+test bench-6.1 {the bench's skew and slew limits are the specification's rows of both heads} -body {
+    set result {}
+    foreach prefix {clkdrv clkdrv_2} {
+        lappend result [spec_max ${prefix}_skew_ck_rise] [spec_max ${prefix}_skew_ck_fall] [spec_max ${prefix}_slew]
+    }
+    set result
+} -result [list $::column::skew_limit $::column::skew_limit $::column::slew_limit \
+    $::column::skew_limit $::column::skew_limit $::column::slew_limit]
 
 removeDirectory clkdrv_cases
 cleanupTests
