@@ -361,7 +361,9 @@ proc ::specify::main {arguments} {
     }
 }
 
-if {[catch {::specify::main $argv} message]} {
-    puts stderr "char/specify.tcl: $message"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::specify::main $argv} message]} {
+        puts stderr "char/specify.tcl: $message"
+        exit 1
+    }
 }

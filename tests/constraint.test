@@ -300,4 +300,199 @@ test constraint-4.4 {the command exits 1 when a table fails} -body {
     list [regexp {FAIL sh_dffr tt_025C_1v80 setup_D} $message] [regexp {failed: .*sh_dffr\.ss_100C_1v60\.removal_RESET_B} $message]
 } -result {1 1}
 
+# Stated values from a settled start
+
+# A separate deck at each of three points: CLK high for 1.5 ns to set the
+# state, then low for at least 2.2 ns before the measured rise, with the
+# value to capture in place over 2 ns before it. The Liberty's value is
+# read from the committed library.
+source [file join $root char specify.tcl]
+
+set start_clock_ns 4.0
+
+# A value of a constraint table of the committed Liberty, ns
+proc stated {corner cell pin type edge data_slew clock_slew} {
+    global root
+    set library [::specify::read_liberty [file join $root lib shale_$corner.lib]]
+    set found [::specify::groups $library cell $cell]
+    if {[llength $found] != 1} {
+        error "no cell $cell in the $corner Liberty"
+    }
+    set timing [::specify::timing $library [lindex $found 0] $pin CLK $type]
+    set table [::specify::groups $timing ${edge}_constraint]
+    if {[llength $table] != 1} {
+        error "$cell $type of $pin: no ${edge}_constraint table"
+    }
+    set table [lindex $table 0]
+    set template [::specify::groups $library lu_table_template [lindex [dict get $table names] 0]]
+    if {[llength $template] != 1} {
+        error "$cell $type of $pin: no template [lindex [dict get $table names] 0]"
+    }
+    set wanted [dict create constrained_pin_transition $data_slew related_pin_transition $clock_slew]
+    set at 0
+    foreach axis {1 2} {
+        set variable [::specify::attribute [lindex $template 0] variable_$axis]
+        if {![dict exists $wanted $variable]} {
+            error "$cell $type of $pin: unknown axis \"$variable\""
+        }
+        set index [::specify::numbers [::specify::attribute $table index_$axis]]
+        set place [lsearch -exact [lmap value $index {expr {abs($value - [dict get $wanted $variable]) < 1e-9}}] 1]
+        if {$place < 0} {
+            error "$cell $type of $pin: $variable [dict get $wanted $variable] is not on the grid"
+        }
+        set at [expr {$at * [llength $index] + $place}]
+    }
+    set values [::specify::numbers [::specify::attribute $table values]]
+    if {$at >= [llength $values]} {
+        error "$cell $type of $pin: the table holds [llength $values] values"
+    }
+    return [lindex $values $at]
+}
+
+# A deck of one cell with one flip-flop an entry of sources, each entry
+# {name {pin source ...}}, every flip-flop on the same clock into its own
+# 2 fF; returns its figures, Q's peak and last value from the clock ramp on
+# and Q's last crossing of the half supply
+proc start_deck {name cell corner clock_slew entries} {
+    global start_clock_ns
+    set settings [::char::corner $corner]
+    set vdd [dict get $settings vdd]
+    set ramp [expr {$clock_slew / 0.6}]
+    set from [expr {$start_clock_ns - $ramp / 2}]
+    set netlist [::char::netlist $cell]
+    set ports [::char::ports $netlist]
+
+    set deck "* $cell from a settled start, $corner\n"
+    append deck [::char::models [dict get $settings process]] \n
+    append deck ".temp [dict get $settings temp]\n.include \"$netlist\"\n"
+    append deck "vvdd vdd 0 $vdd\n"
+    append deck [format "vclk clk 0 pwl(0 0 0.1n 0 0.12n %s 1.62n %s 1.64n 0 %.5fn 0 %.5fn %s)\n" \
+        $vdd $vdd $from [expr {$start_clock_ns + $ramp / 2}] $vdd]
+    append deck "eclkb clkb 0 vdd clk 1\n"
+    foreach entry $entries {
+        lassign $entry instance sources
+        set nodes [dict create CLK clk CLKB clkb Q q_$instance VGND 0 VNB 0 VPWR vdd VPB vdd \
+            D vdd RESET_B vdd SET_B vdd]
+        dict for {pin source} $sources {
+            dict set nodes $pin ${pin}_$instance
+            append deck "v[string tolower $pin]_$instance ${pin}_$instance 0 $source\n"
+        }
+        append deck "x_$instance [lmap port $ports {dict get $nodes $port}] $cell\n"
+        append deck "cq_$instance q_$instance 0 2f\n"
+    }
+    append deck ".tran 5p 7n 0 10p\n"
+    foreach entry $entries {
+        set instance [lindex $entry 0]
+        append deck [format ".meas tran high_%s max v(q_%s) from=%.5fn to=6.9n\n" $instance $instance $from]
+        append deck [format ".meas tran low_%s min v(q_%s) from=%.5fn to=6.9n\n" $instance $instance $from]
+        append deck ".meas tran end_$instance find v(q_$instance) at=6.9n\n"
+        append deck ".meas tran cross_$instance when v(q_$instance)=[expr {$vdd / 2.0}] cross=LAST\n"
+    }
+    append deck ".end\n"
+    return [run_plain $name $deck]
+}
+
+# A straight ramp between two levels with its 50% point at at_ns
+proc ramp {from to at_ns slew} {
+    set half [expr {$slew / 0.6 / 2}]
+    format "pwl(0 %s %.5fn %s %.5fn %s)" $from [expr {$at_ns - $half}] $from [expr {$at_ns + $half}] $to
+}
+
+# sh_dffr at ss, RESET_B released with D high at the stated removal, and
+# 1 ns before and 0.5 ns after the clock, data and clock slew 0.15 ns
+proc removal_start {} {
+    global start_clock_ns
+    if {[info exists ::removal_start]} {
+        return $::removal_start
+    }
+    set corner ss_100C_1v60
+    set vdd [dict get [::char::corner $corner] vdd]
+    set value [expr {[stated $corner sh_dffr RESET_B removal_rising rise 0.15 0.15] * 1e3}]
+    set entries {}
+    foreach {instance offset} [list stated [expr {$value / 1e3}] before -1.0 after 0.5] {
+        lappend entries [list $instance [list RESET_B [ramp 0 $vdd [expr {$start_clock_ns + $offset}] 0.15]]]
+    }
+    set figures [start_deck removal_start sh_dffr $corner 0.15 $entries]
+    set ::removal_start [dict create value_ps $value vdd $vdd figures $figures]
+    return $::removal_start
+}
+
+# sh_dffsr at ss, D rising at the stated hold after falling to the value to
+# capture over 2 ns before the clock ramp, beside one whose D stays low
+proc hold_start {clock_slew} {
+    global start_clock_ns
+    if {[info exists ::hold_start($clock_slew)]} {
+        return $::hold_start($clock_slew)
+    }
+    set corner ss_100C_1v60
+    set vdd [dict get [::char::corner $corner] vdd]
+    set value [expr {[stated $corner sh_dffsr D hold_rising rise 1.0 $clock_slew] * 1e3}]
+    set half [expr {1.0 / 0.6 / 2}]
+    set at [expr {$start_clock_ns + $value / 1e3}]
+    set held [format "pwl(0 %s 1.7n %s 1.72n 0 %.5fn 0 %.5fn %s)" $vdd $vdd [expr {$at - $half}] [expr {$at + $half}] $vdd]
+    set entries [list [list stated [list D $held]] [list settled [list D "pwl(0 $vdd 1.7n $vdd 1.72n 0)"]]]
+    set figures [start_deck hold_start_$clock_slew sh_dffsr $corner $clock_slew $entries]
+    set ::hold_start($clock_slew) [dict create value_ps $value vdd $vdd figures $figures]
+    return $::hold_start($clock_slew)
+}
+
+# A figure of a deck, or "none" where its .meas found nothing
+proc start_figure {run name} {
+    set figures [dict get $run figures]
+    if {![dict exists $figures $name]} {
+        return none
+    }
+    return [dict get $figures $name]
+}
+
+# CLK to Q of the hold deck's flip-flop, ps, or "" where Q did not end low
+proc hold_delay {run instance} {
+    global start_clock_ns
+    set last [start_figure $run end_$instance]
+    set cross [start_figure $run cross_$instance]
+    if {$last eq "none" || $cross eq "none" || $last > 0.1 * [dict get $run vdd]} {
+        return ""
+    }
+    return [expr {$cross * 1e12 - $start_clock_ns * 1e3}]
+}
+
+proc hold_shown {run} {
+    set stated [hold_delay $run stated]
+    set settled [hold_delay $run settled]
+    format "hold %.1f ps, CLK to Q %s ps against %s ps settled" [dict get $run value_ps] \
+        [expr {$stated eq "" ? "none (Q ended high)" : [format %.1f $stated]}] \
+        [expr {$settled eq "" ? "none" : [format %.1f $settled]}]
+}
+
+proc hold_within {run} {
+    set stated [hold_delay $run stated]
+    set settled [hold_delay $run settled]
+    expr {$stated ne "" && $settled ne "" && $stated <= 1.1 * $settled}
+}
+
+test constraint-5.1 {sh_dffr at ss, RESET_B released at the stated removal (0.15, 0.15) leaves Q within 10% of cleared} -body {
+    set run [removal_start]
+    set peak [start_figure $run high_stated]
+    list [expr {$peak ne "none" && $peak <= 0.1 * [dict get $run vdd]}] \
+        [format "removal %.1f ps, Q peak %s V" [dict get $run value_ps] $peak]
+} -match glob -result {1 *}
+
+test constraint-5.2 {the removal deck captures D when RESET_B is released 1 ns before the clock and not 0.5 ns after} -body {
+    set run [removal_start]
+    set vdd [dict get $run vdd]
+    set before [start_figure $run end_before]
+    set after [start_figure $run high_after]
+    list [expr {$before ne "none" && $before >= 0.9 * $vdd}] [expr {$after ne "none" && $after <= 0.1 * $vdd}]
+} -result {1 1}
+
+test constraint-5.3 {sh_dffsr at ss, D rising at the stated hold (1.0, 0.01), CLK to Q within 10% of settled} -body {
+    set run [hold_start 0.01]
+    list [hold_within $run] [hold_shown $run]
+} -match glob -result {1 *}
+
+test constraint-5.4 {sh_dffsr at ss, D rising at the stated hold (1.0, 0.15), CLK to Q within 10% of settled} -body {
+    set run [hold_start 0.15]
+    list [hold_within $run] [hold_shown $run]
+} -match glob -result {1 *}
+
 cleanupTests
