@@ -89,9 +89,10 @@ proc ::skew::circuit {cell corner header netlist} {
     append deck ".options noinit\n"
     append deck ".include \"$netlist\"\n"
     append deck "vvdd vdd 0 $vdd\n"
-    append deck "vinit clk0 0 pulse(0 $vdd 0.1n 20p 20p 1.5n 200n)\n"
+    lassign $::constraint::init start edge width
+    append deck "vinit clk0 0 pulse(0 $vdd ${start}n ${edge}n ${edge}n ${width}n 200n)\n"
     append deck "vclk clk clk0 pulse(0 $vdd 100n 10p 10p 100n 200n)\n"
-    append deck "vinitb clkb0 0 pulse($vdd 0 0.1n 20p 20p 1.5n 200n)\n"
+    append deck "vinitb clkb0 0 pulse($vdd 0 ${start}n ${edge}n ${edge}n ${width}n 200n)\n"
     append deck "vclkb clkb clkb0 pulse(0 -$vdd 100n 10p 10p 100n 200n)\n"
     append deck "vdat d 0 pulse(0 $vdd 100n 10p 10p 100n 200n)\n"
     foreach pin {RESET_B SET_B} {

@@ -29,6 +29,18 @@ namespace eval ::constraint {
     variable step_ps 5
     variable step_max_ps 10
 
+    # The state-setting CLK pulse, ns: start, edge and width. It is 1.5 ns
+    # wide because the slave of sh_dffsr takes over 0.5 ns to flip at ss,
+    # and a state left unsettled moved a setup value by 4 ps.
+    variable init {0.1 0.02 1.5}
+
+    # CLK then stays low at least this long, ns, before the measured rise.
+    # After reset has held it, the master of sh_dffr at ss takes about
+    # 0.5 ns to reach the rail through its transmission gate, and the master
+    # of sh_dffsr over 1 ns to settle after the hold's D moves. A removal or
+    # hold searched sooner comes out too small.
+    variable low_ns 2.0
+
     # search: pushout limit, brackets, trials at most in each stage
     variable limit 0.1
     variable tolerance_ps 1
@@ -228,7 +240,7 @@ proc ::constraint::trial_text {kind prep} {
     variable step_ps
     variable step_max_ps
     set text {
-    let tc = t_ready + rc/2
+    let tc = t_clock + rc/2
     let lead = t_ready + rd/2 - sigma*xt
     if lead > tc
       let tc = lead
@@ -598,6 +610,8 @@ proc ::constraint::deck {cell corner name {points ""} {edges ""}} {
     variable search_cap
     variable edge_cap
     variable snake
+    variable init
+    variable low_ns
 
     if {$points eq ""} {
         set points $snake
@@ -620,11 +634,10 @@ proc ::constraint::deck {cell corner name {points ""} {edges ""}} {
     append deck ".include \"$netlist\"\n"
     append deck "vvdd vdd 0 $vdd\n"
 
-    # CLK: a fast capture pulse that sets the state, then the measured rise.
-    # CLKB is its exact complement. The pulse is 1.5 ns wide because the
-    # slave of sh_dffsr takes over 0.5 ns to flip at ss, and a state left
-    # unsettled moved a setup value by 4 ps.
-    append deck "vinit clk0 0 pulse(0 $vdd 0.1n 20p 20p 1.5n 200n)\n"
+    # CLK: the capture pulse that sets the state, then the measured rise.
+    # CLKB is its exact complement.
+    lassign $init init_start init_edge init_width
+    append deck "vinit clk0 0 pulse(0 $vdd ${init_start}n ${init_edge}n ${init_edge}n ${init_width}n 200n)\n"
     append deck "vclk clk clk0 pulse(0 $vdd 100n 10p 10p 100n 200n)\n"
     append deck "eclkb clkb 0 vdd clk 1\n"
 
@@ -647,11 +660,13 @@ proc ::constraint::deck {cell corner name {points ""} {edges ""}} {
 
     append deck ".control\nsetplot const\n"
     append deck "let vddv = $vdd\nlet vhalf = [expr {$vdd / 2.0}]\n"
-    # timing: no data or clock edge before t_ready, the hold's D moved to
-    # the value to capture at prep_t, Q watched for 2 ns past the clock ramp,
+    # timing: no data edge before t_ready and no clock ramp before t_clock,
+    # the hold's D moved to the value to capture at prep_t, over 1.9 ns
+    # before the clock ramp, and Q watched for 2 ns past the clock ramp,
     # which keeps every window within 8 ns
+    set clock_ns [format %.3f [expr {$init_start + 2 * $init_edge + $init_width + $low_ns}]]
     append deck "let qwin = 2n\nlet margin = 1.5n\nlet t_ready = $ready\n"
-    append deck "let prep_t = 1.7n\nlet prep_r = 20p\n"
+    append deck "let t_clock = ${clock_ns}n\nlet prep_t = 1.7n\nlet prep_r = 20p\n"
     # least badness a secant may use: pushout below 0.2% and excursions below
     # 2% of VDD (coupling from the release) carry no slope
     set least [expr {[dict get $kinds $kind capture] ? 0.002 : 0.02}]

@@ -16,7 +16,7 @@ Flow
 step                       what it does
 =========================  ====================================================
 ``char/char.tcl``          delay and slew tables, pin capacitance, leakage and
-                           internal energy; 30 ngspice processes
+                           internal energy; 38 ngspice processes
 ``char/constraint.tcl``    setup, hold, recovery and removal; 20 processes
 ``char/liberty.tcl``       one library per corner from ``build/char/*.json``
 ``char/specify.tcl``       the ``specify`` blocks of the Verilog models, from
@@ -60,10 +60,22 @@ the pin and of CLK rising, signed so that a larger value is safer. Setup,
 hold and recovery are stated at the smallest offset where Q ends right and
 CLK to Q has grown by at most 10% over its settled value (R13); removal,
 which has no CLK to Q, where Q stays within 10% of the swing of its cleared
-or preset level. The settled CLK to Q is taken with the data 1.5 ns clear of
-the clock ramp: at 0.5 ns the master of sh_dffsr at ss was still settling,
-and its setup for D falling came out up to 96 ps short (the skew-shift bench
-showed the gap first). The search starts from the neighbouring grid point's answer,
+or preset level.
+
+Every trial starts from a settled flip-flop. A CLK pulse 1.5 ns wide sets
+the starting state, and CLK then stays low for at least 2 ns before the
+measured rise, with a hold's D moved to the value to capture 1.9 ns before
+the clock ramp. After reset has held it, the master of sh_dffr at ss takes
+about 0.5 ns to charge to the rail through its transmission gate, and the
+master of sh_dffsr over 1 ns to settle after D moves, so a removal or hold
+searched sooner comes out too small. With CLK low for 3 ns instead of 2,
+sh_dffr's removal at (0.15, 0.15) and sh_dffsr's hold of D rising at (1.0,
+0.01) at ss moved by 0.0 and 0.3 ps (``::constraint::deck`` at those two
+points). The settled CLK to Q is taken with the data 1.5 ns or more clear of
+the clock ramp, and the data edges and the clock ramp are placed so that
+every trial window ends by 8 ns.
+
+The search starts from the neighbouring grid point's answer,
 takes secant and Newton steps to 1 ps for the 10% point and then steps and
 bisects to 1 ps for the capture-failure edge, which bounds it and is written
 beside each value. Each stage stops after 20 trials, and a table whose
@@ -83,14 +95,14 @@ Figures
 -------
 
 sh_dffr, CLK to Q rise at tt_025C_1v80 (ps; rows CLK slew, columns load),
-from ``make char``:
+from ``make char``, as are the other figures of this section:
 
 =========  ======  ======  ======  ======  ======
 slew (ns)  0.5 fF  2 fF    5 fF    10 fF   20 fF
 =========  ======  ======  ======  ======  ======
-0.01       160.0   189.1   238.5   312.4   453.3
-0.15       212.8   241.8   291.1   365.1   506.0
-1.0        400.3   431.8   482.5   557.6   698.8
+0.01       141.9   168.6   214.7   284.4   421.5
+0.15       194.2   220.8   266.7   336.6   473.9
+1.0        363.9   393.2   441.0   512.4   650.7
 =========  ======  ======  ======  ======  ======
 
 sh_dffr, setup of D rising at tt_025C_1v80 (ps; rows data slew, columns
@@ -99,15 +111,14 @@ clock slew, the capture-failure edge in brackets):
 =========  =============  =============  =============
 slew (ns)  0.01           0.15           1.0
 =========  =============  =============  =============
-0.01       124.1 (76.7)   130.2 (117.5)  344.9 (326.1)
-0.15       169.6 (123.6)  176.7 (160.0)  399.7 (380.2)
-1.0        390.8 (278.7)  378.3 (293.7)  792.8 (762.8)
+0.01       136.5 (83.8)   141.9 (124.1)  381.9 (349.7)
+0.15       179.3 (126.9)  185.5 (163.1)  431.4 (398.3)
+1.0        420.5 (283.5)  405.9 (294.9)  813.5 (762.5)
 =========  =============  =============  =============
 
 Setup for D falling plus hold for D rising comes out negative with slow
-clocks (down to -124 ps at tt): the clock-gated feedback switches on during
-a slow clock ramp and favours the level the latch already holds. A separate
-deck gave the same.
+clocks (down to -118.5 ps at tt): the clock-gated feedback switches on during
+a slow clock ramp and favours the level the latch already holds.
 
 Checks
 ------
@@ -120,7 +131,13 @@ and capacitance, leakage and energy agree within a factor of 1.35.
 ``tests/char.test`` compares CLK to Q of sh_dffr with a hand-written deck
 (within 2%), the clock pin capacitances with the flip-flop pages' hand counts
 and the head's edge energy with a hand-written deck. ``tests/constraint.test``
-repeats one grid point in a separate deck. ``tests/test_liberty.py`` reads the
+repeats one setup point of sh_dffr at tt in a separate deck. In a second
+deck of its own, with CLK low for over 2.2 ns before the measured rise, it
+reads five values of the committed ss Liberty and runs each: the removal of
+RESET_B of sh_dffr at (0.15, 0.15), where Q must stay within 10% of cleared,
+and three holds of D rising and a recovery of RESET_B of sh_dffsr, where
+CLK to Q must stay within 10% of settled (constraint-5.*).
+``tests/test_liberty.py`` reads the
 libraries apart from the Tcl writer and compares every table value with the
 measurements, and the CLK and CLKB capacitance with the hand counts.
 
@@ -129,9 +146,8 @@ The head's CK edge energy is written on both CLK and CLKB, because signoff's
 counts the head twice in a power report. The pending list keeps that as a
 tool row.
 
-Run time on 2 cores (``taskset -c 0,1``): 106 s for ``char/char.tcl`` (30
-processes, 456 transients) and 247 s for ``char/constraint.tcl`` (20
-processes, 3192 transients before the settling margin grew to 1.5 ns and
-3234 after, 12.8 a constraint value, about three times the
-plan's estimate of 4). On the machine's 8 cores ``make char`` took 111 s.
-Other jobs ran at the same time as the 2-core runs, so those times are high.
+Run time on 2 cores (``taskset -c 0,1``, with other jobs on the machine's
+other cores): 94 s for ``char/char.tcl`` (38 processes, 718 transients) and
+256 s for ``char/constraint.tcl`` (20 processes, 3240 transients, 12.9 a
+constraint value, about three times the plan's estimate of 4). On the
+machine's 8 cores ``char/constraint.tcl`` took 78 s.

@@ -116,3 +116,8 @@ With the heads and the model reader, ``CI=true HOME=$(mktemp -d) taskset -c
 0,1 bash .ci/run`` in a clean clone was green in 33 min 5 s, with ``make
 test`` at 1951 s. In its signoff run ``spec`` took 338 s, ``arcs`` 229 s and
 ``faults`` 99 s.
+
+Every constraint trial now starts from a settled flip-flop, with CLK low for
+2 ns before the measured rise (the Characterisation page). On 2 cores
+(``taskset -c 0,1``, with other jobs on the other cores) ``char/char.tcl``
+took 94 s and ``char/constraint.tcl`` 256 s for 3240 transients.

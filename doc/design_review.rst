@@ -177,9 +177,13 @@ LEF. R13 and R14 were not simulated.
        right and CLK to Q has grown by 10%, and removal where Q stays within
        10% of the swing, with the failure edge written beside each value.
        ``tests/constraint.test`` runs a separate deck at one grid point at the
-       stated setup (9.7% pushout), at the failure edge (Q wrong) and 30%
-       short of it (Q wrong). Signoff ``arcs`` finds the cells working at each
-       stated constraint and disturbed 30% short, at both corners.
+       stated setup (9.8% pushout), at the failure edge (Q wrong) and 30%
+       short of it (Q wrong). Every search starts with CLK low for 2 ns and
+       a hold's captured value in place 1.9 ns before the clock. A deck from
+       the same settled start runs five stated ss values of the Liberty,
+       which hold within 10% (constraint-5.*). Signoff ``arcs`` finds the
+       cells working at each stated constraint and disturbed 30% short, at
+       both corners.
    * - R14
      - Nothing limits the skew between CLK and CLKB, so a routed block can
        race through while hold timing passes.
@@ -249,8 +253,8 @@ taken from the review's runs and not rerun. R13 and R15 held as written.
        signoff ``arcs`` passes on it at both corners. The skew-shift bench
        (``bench/skew.tcl``, signoff bench ``skew``) moves CLKB 30 ps early
        and late at one grid point per corner. CLK to Q moves by at most
-       14.9 ps, setup by 27.0 ps and hold by 31.0 ps at tt, and 15.5, 26.3
-       and 30.2 ps at ss (``signoff sim signoff/shale.toml skew --corner``
+       14.9 ps, setup by 27.3 ps and hold by 31.3 ps at tt, and 15.5, 27.5
+       and 30.1 ps at ss (``signoff sim signoff/shale.toml skew --corner``
        each corner), held by the spec rows ``dff_skew_shift_*``. The
        flip-flop pages tell block users to add the shift as clock
        uncertainty.

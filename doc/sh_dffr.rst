@@ -315,7 +315,7 @@ The Liberty assumes CLK and CLKB switch together. In a block they are two
 nets, and their skew moves the flip-flop's timing. The signoff bench ``skew``
 (``bench/skew.tcl``) moves CLKB 30 ps early and late at 0.15 ns slews and
 2 fF: over sh_dffr and sh_dffsr, CLK to Q moves by at most 14.9 ps at tt and
-15.5 ps at ss, setup by 27.3 and 27.4 ps and hold by 31.3 and 29.9 ps
+15.5 ps at ss, setup by 27.3 and 27.5 ps and hold by 31.3 and 30.1 ps
 (``signoff sim signoff/shale.toml skew --corner`` at each corner). A block
 that keeps CLK and CLKB within 30 ps of each other at every flip-flop should
 add these shifts to its clock uncertainty (setup and hold checks). Faster

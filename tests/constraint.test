@@ -1,4 +1,4 @@
-# Tests of char/constraint.tcl: one searched point against a separate deck, the secant's pick, bad results
+# Tests of char/constraint.tcl
 package require tcltest 2.5
 namespace import ::tcltest::*
 
@@ -302,10 +302,10 @@ test constraint-4.4 {the command exits 1 when a table fails} -body {
 
 # Stated values from a settled start
 
-# A separate deck at each of three points: CLK high for 1.5 ns to set the
-# state, then low for at least 2.2 ns before the measured rise, with the
-# value to capture in place over 2 ns before it. The Liberty's value is
-# read from the committed library.
+# Each stated value is run in a deck of its own: CLK high for 1.5 ns to set
+# the state, then low for at least 2.2 ns before the measured rise, with the
+# value to capture in place over 2 ns before it. The values are read from
+# the committed Liberty.
 source [file join $root char specify.tcl]
 
 set start_clock_ns 4.0
@@ -419,21 +419,41 @@ proc removal_start {} {
 
 # sh_dffsr at ss, D rising at the stated hold after falling to the value to
 # capture over 2 ns before the clock ramp, beside one whose D stays low
-proc hold_start {clock_slew} {
+proc hold_start {data_slew clock_slew} {
     global start_clock_ns
-    if {[info exists ::hold_start($clock_slew)]} {
-        return $::hold_start($clock_slew)
+    set key $data_slew,$clock_slew
+    if {[info exists ::hold_start($key)]} {
+        return $::hold_start($key)
     }
     set corner ss_100C_1v60
     set vdd [dict get [::char::corner $corner] vdd]
-    set value [expr {[stated $corner sh_dffsr D hold_rising rise 1.0 $clock_slew] * 1e3}]
-    set half [expr {1.0 / 0.6 / 2}]
+    set value [expr {[stated $corner sh_dffsr D hold_rising rise $data_slew $clock_slew] * 1e3}]
+    set half [expr {$data_slew / 0.6 / 2}]
     set at [expr {$start_clock_ns + $value / 1e3}]
     set held [format "pwl(0 %s 1.7n %s 1.72n 0 %.5fn 0 %.5fn %s)" $vdd $vdd [expr {$at - $half}] [expr {$at + $half}] $vdd]
     set entries [list [list stated [list D $held]] [list settled [list D "pwl(0 $vdd 1.7n $vdd 1.72n 0)"]]]
-    set figures [start_deck hold_start_$clock_slew sh_dffsr $corner $clock_slew $entries]
-    set ::hold_start($clock_slew) [dict create value_ps $value vdd $vdd figures $figures]
-    return $::hold_start($clock_slew)
+    set figures [start_deck hold_start_$key sh_dffsr $corner $clock_slew $entries]
+    set ::hold_start($key) [dict create value_ps $value vdd $vdd end low figures $figures]
+    return $::hold_start($key)
+}
+
+# sh_dffsr at ss, RESET_B released with D high at the stated recovery, beside
+# one released 2 ns before the clock, data slew 0.01 ns and clock slew 0.15 ns
+proc recovery_start {} {
+    global start_clock_ns
+    if {[info exists ::recovery_start]} {
+        return $::recovery_start
+    }
+    set corner ss_100C_1v60
+    set vdd [dict get [::char::corner $corner] vdd]
+    set value [expr {[stated $corner sh_dffsr RESET_B recovery_rising rise 0.01 0.15] * 1e3}]
+    set entries {}
+    foreach {instance offset} [list stated [expr {-$value / 1e3}] settled -2.0] {
+        lappend entries [list $instance [list RESET_B [ramp 0 $vdd [expr {$start_clock_ns + $offset}] 0.01]]]
+    }
+    set figures [start_deck recovery_start sh_dffsr $corner 0.15 $entries]
+    set ::recovery_start [dict create value_ps $value vdd $vdd end high figures $figures]
+    return $::recovery_start
 }
 
 # A figure of a deck, or "none" where its .meas found nothing
@@ -445,28 +465,34 @@ proc start_figure {run name} {
     return [dict get $figures $name]
 }
 
-# CLK to Q of the hold deck's flip-flop, ps, or "" where Q did not end low
-proc hold_delay {run instance} {
+# CLK to Q of a flip-flop that captures, ps, or "" where Q did not end at
+# the captured level
+proc capture_delay {run instance} {
     global start_clock_ns
     set last [start_figure $run end_$instance]
     set cross [start_figure $run cross_$instance]
-    if {$last eq "none" || $cross eq "none" || $last > 0.1 * [dict get $run vdd]} {
+    if {$last eq "none" || $cross eq "none"} {
+        return ""
+    }
+    set vdd [dict get $run vdd]
+    set target [expr {[dict get $run end] eq "high" ? $vdd : 0}]
+    if {abs($last - $target) > 0.1 * $vdd} {
         return ""
     }
     return [expr {$cross * 1e12 - $start_clock_ns * 1e3}]
 }
 
-proc hold_shown {run} {
-    set stated [hold_delay $run stated]
-    set settled [hold_delay $run settled]
-    format "hold %.1f ps, CLK to Q %s ps against %s ps settled" [dict get $run value_ps] \
-        [expr {$stated eq "" ? "none (Q ended high)" : [format %.1f $stated]}] \
+proc capture_shown {run kind} {
+    set stated [capture_delay $run stated]
+    set settled [capture_delay $run settled]
+    format "%s %.1f ps, CLK to Q %s ps against %s ps settled" $kind [dict get $run value_ps] \
+        [expr {$stated eq "" ? "none (Q ended wrong)" : [format %.1f $stated]}] \
         [expr {$settled eq "" ? "none" : [format %.1f $settled]}]
 }
 
-proc hold_within {run} {
-    set stated [hold_delay $run stated]
-    set settled [hold_delay $run settled]
+proc capture_within {run} {
+    set stated [capture_delay $run stated]
+    set settled [capture_delay $run settled]
     expr {$stated ne "" && $settled ne "" && $stated <= 1.1 * $settled}
 }
 
@@ -486,13 +512,23 @@ test constraint-5.2 {the removal deck captures D when RESET_B is released 1 ns b
 } -result {1 1}
 
 test constraint-5.3 {sh_dffsr at ss, D rising at the stated hold (1.0, 0.01), CLK to Q within 10% of settled} -body {
-    set run [hold_start 0.01]
-    list [hold_within $run] [hold_shown $run]
+    set run [hold_start 1.0 0.01]
+    list [capture_within $run] [capture_shown $run hold]
 } -match glob -result {1 *}
 
 test constraint-5.4 {sh_dffsr at ss, D rising at the stated hold (1.0, 0.15), CLK to Q within 10% of settled} -body {
-    set run [hold_start 0.15]
-    list [hold_within $run] [hold_shown $run]
+    set run [hold_start 1.0 0.15]
+    list [capture_within $run] [capture_shown $run hold]
+} -match glob -result {1 *}
+
+test constraint-5.5 {sh_dffsr at ss, D rising at the stated hold (0.01, 0.15), CLK to Q within 10% of settled} -body {
+    set run [hold_start 0.01 0.15]
+    list [capture_within $run] [capture_shown $run hold]
+} -match glob -result {1 *}
+
+test constraint-5.6 {sh_dffsr at ss, RESET_B released at the stated recovery (0.01, 0.15), CLK to Q within 10% of settled} -body {
+    set run [recovery_start]
+    list [capture_within $run] [capture_shown $run recovery]
 } -match glob -result {1 *}
 
 cleanupTests

@@ -32,7 +32,7 @@ module sh_dffr (
         (negedge RESET_B => (Q +: RESET_B)) = 0.455;
         $setuphold(posedge CLK, posedge D, 0.185, -0.126);
         $setuphold(posedge CLK, negedge D, 0.173, -0.130);
-        $recrem(posedge RESET_B, posedge CLK, 0.064, 0.005);
+        $recrem(posedge RESET_B, posedge CLK, 0.064, 0.007);
     endspecify
     // end specify (char/specify.tcl)
 

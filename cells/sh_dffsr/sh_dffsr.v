@@ -40,10 +40,10 @@ module sh_dffsr (
         (posedge CLK => (Q +: D)) = (0.289, 0.401);
         (negedge RESET_B => (Q +: RESET_B)) = 0.486;
         (negedge SET_B => (Q -: SET_B)) = 0.508;
-        $setuphold(posedge CLK, posedge D, 0.196, -0.129);
+        $setuphold(posedge CLK, posedge D, 0.196, -0.130);
         $setuphold(posedge CLK, negedge D, 0.344, -0.124);
-        $recrem(posedge RESET_B, posedge CLK, 0.078, -0.008);
-        $recrem(posedge SET_B, posedge CLK, 0.285, -0.122);
+        $recrem(posedge RESET_B, posedge CLK, 0.076, -0.005);
+        $recrem(posedge SET_B, posedge CLK, 0.284, -0.121);
     endspecify
     // end specify (char/specify.tcl)
 
