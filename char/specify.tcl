@@ -136,7 +136,8 @@ proc ::specify::numbers {text} {
     return $values
 }
 
-# A table's value where each axis is at the wanted point. The axes come from
+# A table's value where each axis is at the wanted point: slew, load, and
+# for a constraint the constrained pin's slew as data. The axes come from
 # the table's template, so the order of index_1 and index_2 never matters.
 proc ::specify::value {library table point what} {
     set template [lindex [dict get $table names] 0]
@@ -150,7 +151,7 @@ proc ::specify::value {library table point what} {
     set template [lindex $found 0]
     set axes {
         input_net_transition slew total_output_net_capacitance load
-        constrained_pin_transition slew related_pin_transition slew
+        constrained_pin_transition data related_pin_transition slew
     }
     set places {}
     set shape {}
@@ -225,7 +226,7 @@ proc ::specify::lookup {library cell pin related type table} {
     if {[llength $found] != 1} {
         error "$what: not in the Liberty"
     }
-    return [value $library [lindex $found 0] [dict create slew $slew load $load] $what]
+    return [value $library [lindex $found 0] [dict create slew $slew data $slew load $load] $what]
 }
 
 # Specify block

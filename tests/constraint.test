@@ -323,30 +323,8 @@ proc stated {corner cell pin type edge data_slew clock_slew} {
     if {[llength $table] != 1} {
         error "$cell $type of $pin: no ${edge}_constraint table"
     }
-    set table [lindex $table 0]
-    set template [::specify::groups $library lu_table_template [lindex [dict get $table names] 0]]
-    if {[llength $template] != 1} {
-        error "$cell $type of $pin: no template [lindex [dict get $table names] 0]"
-    }
-    set wanted [dict create constrained_pin_transition $data_slew related_pin_transition $clock_slew]
-    set at 0
-    foreach axis {1 2} {
-        set variable [::specify::attribute [lindex $template 0] variable_$axis]
-        if {![dict exists $wanted $variable]} {
-            error "$cell $type of $pin: unknown axis \"$variable\""
-        }
-        set index [::specify::numbers [::specify::attribute $table index_$axis]]
-        set place [lsearch -exact [lmap value $index {expr {abs($value - [dict get $wanted $variable]) < 1e-9}}] 1]
-        if {$place < 0} {
-            error "$cell $type of $pin: $variable [dict get $wanted $variable] is not on the grid"
-        }
-        set at [expr {$at * [llength $index] + $place}]
-    }
-    set values [::specify::numbers [::specify::attribute $table values]]
-    if {$at >= [llength $values]} {
-        error "$cell $type of $pin: the table holds [llength $values] values"
-    }
-    return [lindex $values $at]
+    set point [dict create data $data_slew slew $clock_slew]
+    return [::specify::value $library [lindex $table 0] $point "$cell $type of $pin"]
 }
 
 # A deck of one cell with one flip-flop an entry of sources, each entry
