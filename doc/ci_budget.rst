@@ -120,4 +120,8 @@ test`` at 1951 s. In its signoff run ``spec`` took 338 s, ``arcs`` 229 s and
 Every constraint trial now starts from a settled flip-flop, with CLK low for
 2 ns before the measured rise (the Characterisation page). On 2 cores
 (``taskset -c 0,1``, with other jobs on the other cores) ``char/char.tcl``
-took 94 s and ``char/constraint.tcl`` 256 s for 3240 transients.
+took 94 s and ``char/constraint.tcl`` 256 s for 3240 transients. In a clean
+clone, ``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` was green in
+15 min 36 s, with ``make test`` at 918 s, ``char/char.tcl`` at 110 s and
+``char/constraint.tcl`` at 269 s. In its signoff run ``spec`` took 180 s,
+``arcs`` 161 s and ``faults`` 46 s.
