@@ -362,7 +362,6 @@ proc start_deck {name cell corner clock_slew entries} {
     foreach entry $entries {
         set instance [lindex $entry 0]
         append deck [format ".meas tran high_%s max v(q_%s) from=%.5fn to=6.9n\n" $instance $instance $from]
-        append deck [format ".meas tran low_%s min v(q_%s) from=%.5fn to=6.9n\n" $instance $instance $from]
         append deck ".meas tran end_$instance find v(q_$instance) at=6.9n\n"
         append deck ".meas tran cross_$instance when v(q_$instance)=[expr {$vdd / 2.0}] cross=LAST\n"
     }
